@@ -13,7 +13,7 @@ VDD vdd 0 DC {vdd} PWL(0 0 10u {vdd})
 VSS vss 0 0
 VIN insrc 0 DC {vout}
 RIN insrc inp 1k
-XDUT vdd vss inp inn out flaramp
+XDUT vdd vss inp inn out out flaramp
 VTIAN out inn DC 0 AC 1
 ITIAN 0 out DC 0 AC 0
 .if (rline > 0)

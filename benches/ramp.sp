@@ -9,7 +9,7 @@ VDD vdd 0 PWL(0 0 10u {vdd})
 VSS vss 0 0
 VIN insrc 0 PWL(0 0.15 60u 0.15 70.24u 0.5)
 RIN insrc inp 1k
-XDUT vdd vss inp out out flaramp
+XDUT vdd vss inp out out out flaramp
 .include ../cells/flaramp.spice
 .if (rline > 0)
 RLINE out line {rline}

@@ -8,7 +8,7 @@ VDD vdd 0 PWL(0 0 {tr_vdd} {vdd})
 VSS vss 0 0
 VIN insrc 0 0.3
 RIN insrc inp 1k
-XDUT vdd vss inp out out flaramp
+XDUT vdd vss inp out out out flaramp
 .include ../cells/flaramp.spice
 .if (rline > 0)
 RLINE out line {rline}
