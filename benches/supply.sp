@@ -2,8 +2,12 @@ flaramp supply: quiescent VDD current of the whole IP after a power-up transient
 * VDD ramps from 0 in 10 us; the input is held at {vout} through 1 kohm; OUT drives {cload}
 * through the declared line resistance {rline} (0 for every locked row); INN is tied to OUT at
 * the OUT pin. idd_ua is the average VDD current over the last 2 us of a 60 us run.
+* iq_ua is the output stage's quiescent current, MP's (equal to ML's with no load), read by a copy
+* of fa_out whose V1 and OUT follow the IP's through controlled sources and whose ML is held off;
+* it reads nets only, so it runs on the extracted core too.
 .param vdd=1.2 vout=0.3 cload=1n rline=0
 .include ../cells/flaramp.spice
+.include ../cells/fa_out.spice
 VDD vdd 0 PWL(0 0 10u {vdd})
 VSS vss 0 0
 VIN insrc 0 {vout}
@@ -15,13 +19,21 @@ RLINE out line {rline}
 VLINE out line 0
 .endif
 CL line 0 {cload}
+EV1 v1copy 0 xdut.v1 0 1
+EOUT outcopy 0 out 0 1
+EVDD vddcopy 0 vdd 0 1
+XSENSE vddcopy vss v1copy vss outsense rsense vss fa_out
+VSENSE outsense outcopy 0
 .tran 20n 60u
 .control
 set num_threads=1
 run
 meas tran idd_avg avg i(VDD) from=58u to=60u
 let idd_ua = -idd_avg*1e6
+meas tran iq_avg avg i(VSENSE) from=58u to=60u
+let iq_ua = iq_avg*1e6
 echo "idd_ua = $&idd_ua"
+echo "iq_ua = $&iq_ua"
 print v(out)
 .endc
 .end
