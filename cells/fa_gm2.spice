@@ -12,5 +12,5 @@ XMB V2 A VDD VDD sg13_lv_pmos w=2u l=0.5u ng=2
 * 0.2 PB unit: ML's floor of about 1.3 uA while OUT sources
 XMPF V2 PB VDD VDD sg13_lv_pmos w=2u l=2u ng=1
 * ML is 12 of these
-XM12 V2 V2 VSS VSS sg13_lv_nmos w=3u l=1.5u ng=1
+XM12 V2 V2 VSS VSS sg13_lv_nmos w=4u l=2u ng=1
 .ends fa_gm2

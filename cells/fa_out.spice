@@ -2,8 +2,8 @@
 * OUTPUT PAIR
 * 12 times MPR: 9.4 uA quiescent at 0.8 uA/sq, so V1 sits low enough for M8 and M8C
 XMP OUT V1 VDD VDD sg13_lv_pmos w=12u l=1u ng=12
-* 12 times M12; l = 1.5u for output resistance at 0.15 V
-XML OUT V2 VSS VSS sg13_lv_nmos w=36u l=1.5u ng=12
+* 12 times M12; l = 2u for output resistance at 0.15 V
+XML OUT V2 VSS VSS sg13_lv_nmos w=48u l=2u ng=12
 * CLASS-AB REFERENCE
 * R is V1 at balance: MP carries 12 times MPR's current there
 XMPR R R VDD VDD sg13_lv_pmos w=1u l=1u ng=1
