@@ -6,7 +6,7 @@
 SIGNOFF ?= signoff
 CONFIG  := signoff/flaramp.toml
 
-.PHONY: tools main test unit lock clean
+.PHONY: tools main test unit lock layout clean
 
 # Checks that the tools and the kit that the benches need are there; fails if one is missing.
 tools:
@@ -36,6 +36,19 @@ unit:
 # The copy of the locked limits must equal the lock beside the project.
 lock:
 	$(SIGNOFF) lock
+
+# The drawn core: Magic draws build/flaramp.gds (and a flat build/flaramp.mag) from the kit's
+# generators, then EXTBlock is added over the rppd resistors, which Magic leaves out.
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+PYTHON  ?= $(or $(PYTHON_EXE),python3)
+
+layout:
+	mkdir -p build
+	rm -f build/flaramp.gds build/flaramp.mag
+	cd build && magic -dnull -noconsole -rcfile $(MAGICRC) ../layout/flaramp.tcl \
+	  </dev/null >flaramp.magic.log 2>&1 || { tail -5 flaramp.magic.log; exit 1; }
+	test -s build/flaramp.gds -a -s build/flaramp.mag
+	$(PYTHON) layout/extblock.py build/flaramp.gds
 
 clean:
 	rm -rf build
