@@ -85,18 +85,20 @@ proc nwell {x1 y1 x2 y2} {
 # DEVICES
 
 # MOS from the kit's generator, left edge at x and centre line at y; w is the width of one
-# finger (the schematic's w divided by its ng). Strips are numbered from the left; they carry
-# metal 2 from the generator. Gates are contacted at both ends in metal 1 only, and joined by
-# metal 1 bars when nf > 1; the generator's metal 2 gate bars lie 0.15 um from the strips'
-# metal 2 (M2.b). With one finger the bars must stay off: the generator would still draw them
-# to the strip centres, where they reach the gate of a device abutted on that strip.
-# Every gate contact gets a 0.44 x 0.21 um metal 1 pad, for the minimum area and the via 1
-# enclosure (0.01 um). Dogbone diffusions (w under 0.3 um) get half-length gate contacts,
-# which keep 0.18 um from the strips' metal 1, and metal 1 and 2 pads on each strip for the
-# minimum area. The drawn box is checked against
-# the pitch assumed here, which the generator's rules fix (0.44 um beside a dogbone diffusion
-# under 0.3 um, 0.38 um otherwise); a PMOS box includes its own n-well, 0.31 um around the
-# diffusion.
+# finger (the schematic's w divided by its ng). The drawn box is checked against the pitch
+# assumed here, which the generator's rules fix (0.44 um beside a dogbone diffusion under
+# 0.3 um, 0.38 um otherwise); a PMOS box includes its own n-well, 0.31 um around the
+# diffusion. Strips are numbered from the left and carry metal 2 from the generator.
+# Gates are contacted at both ends in metal 1 only, and joined by metal 1 bars when nf > 1:
+# the generator's metal 2 gate bars lie 0.15 um from the strips' metal 2 (M2.b). With one
+# finger the bars must stay off, because the generator would still draw them to the strip
+# centres, where they reach the gate of a device abutted on that strip.
+# - Under l = 0.5 um the strips' metal 2 stops 0.11 um short at both ends, so that gate vias
+#   keep 0.21 um from it.
+# - Every gate contact gets a 0.44 x 0.21 um metal 1 pad, for the minimum area and the via 1
+#   enclosure (0.01 um).
+# - Dogbone diffusions get half-length gate contacts, which keep 0.18 um from the strips'
+#   metal 1, and metal 1 and 2 pads on each strip for the minimum area.
 proc mos {name type x y w l nf args} {
     set pitch [expr {$l + ($w < 0.3 ? 0.44 : 0.38)}]
     set gate [expr {$w / 2.0 + 0.22 + ($w < 0.16 ? 0.01 : 0.0)}]
@@ -105,10 +107,15 @@ proc mos {name type x y w l nf args} {
     set height [max [+ [* 2 $gate] 0.3] [+ [max $w 0.3] [* 2 $well]]]
     set left [absolute_x $x]
     set bottom [absolute_y [- $y [/ $height 2.0]]]
-    set options [list conn_gates [> $nf 1] viagate 0]
-    if {$w < 0.3} {lappend options polycov 50}
+    set options [dict create conn_gates [> $nf 1] viagate 0]
+    if {$w < 0.3} {dict set options polycov 50}
+    if {$l < 0.5} {
+        set cover [int [* 100 [/ [- $w 0.37] [- $w 0.15]]]]
+        dict set options viasrc $cover
+        dict set options viadrn $cover
+    }
     box ${left}um ${bottom}um ${left}um ${bottom}um
-    magic::gencell sg13g2::$type $name w $w l $l nf $nf {*}$options {*}$args
+    magic::gencell sg13g2::$type $name w $w l $l nf $nf {*}[dict merge $options $args]
     select cell $name
     lassign [box values] llx lly urx ury
     if {abs($urx - $llx - $width) > 0.003 || abs($ury - $lly - $height) > 0.003} {
@@ -420,6 +427,153 @@ proc draw_bias {x y} {
         dict set ports $net [list $layer [+ $px $x] [+ $py $y]]
     }
     return $ports
+}
+
+# FA_GM1 MATCHED PAIRS
+
+# Finger pattern of the upper row of a common-centroid pair, fingers a device (even). A row
+# holds half of each device's fingers. Its drain strips are shared by two fingers of one
+# device, except at the row's ends: A first, then pairs B B, A A, ..., and a last finger
+# that evens the count (AB, ABBA, ABBAAB, ABBAABBA). The lower row is the upper one turned
+# by 180 degrees, which puts both devices' centroids at the array's centre.
+proc centroid_row {fingers} {
+    if {$fingers < 2 || $fingers % 2} {error "common centroid: $fingers fingers a device"}
+    set pairs [- [/ $fingers 2] 1]
+    set row A
+    for {set m 1} {$m <= $pairs} {incr m} {
+        set device [expr {$m % 2 ? "B" : "A"}]
+        lappend row $device $device
+    }
+    lappend row [expr {$pairs % 2 ? "A" : "B"}]
+    return $row
+}
+
+# Two PMOS of width w (fingers of w / fingers each) with a common source in common centroid,
+# in an n-well of their own tied to that source (the input pair MI1/MI2 on CS, or the top
+# mirror M7/M8 on VDD), drawn from the lower-left corner at x y. Two rows of fingers, each
+# ended by a dummy finger whose gate and strips sit on the adjacent drain, so that the match
+# drops it. Inside each row, metal 3 lines carry the source and both drains. Device A's
+# gates leave at the array's top and bottom; device B's gates of both rows meet on one line
+# between the rows. Metal 4 columns gather the source, A's gate and A's drain on the left
+# and B's drain on the right; B's gate ends on metal 3 at the right.
+# Returns net {layer x y} for source, a_gate, a_drain, b_drain and b_gate, with the block's
+# width and height.
+proc draw_pair {name x y w l fingers} {
+    origin $x $y
+    set finger_w [expr {double($w) / $fingers}]
+    if {$finger_w < 2.5} {error "$name: fingers of $finger_w um leave no room for three lines"}
+    set gate [+ [/ $finger_w 2.0] 0.22]
+    set quarter [/ $finger_w 4.0]
+    set last [+ $fingers 2]
+
+    # PLACES
+    set source_x 0.5
+    set a_gate_x 1.2
+    set a_drain_x 1.9
+    set array_x 2.6
+    set lower_tap 0.6
+    set lower_pin [+ $lower_tap 0.8]
+    set lower_row [+ $lower_pin 0.3 $gate]
+    set middle_pin [+ $lower_row $gate 0.3]
+    set upper_row [+ $middle_pin 0.3 $gate]
+    set upper_pin [+ $upper_row $gate 0.3]
+    set upper_tap [+ $upper_pin 0.8]
+
+    mos ${name}_lower sg13_lv_pmos $array_x $lower_row $finger_w $l $last conn_gates 0
+    mos ${name}_upper sg13_lv_pmos $array_x $upper_row $finger_w $l $last conn_gates 0
+    set array_right [right ${name}_upper]
+    set b_drain_x [+ $array_right 0.5]
+    set b_gate_x [+ $b_drain_x 0.7]
+
+    # ROWS
+    set upper_pattern [centroid_row $fingers]
+    set first_b $array_right
+    foreach row [list ${name}_upper ${name}_lower] \
+        pattern [list $upper_pattern [lreverse $upper_pattern]] \
+        middle {-1 1} outer_side {top bottom} inner_side {bottom top} {
+        set centre [centre $row]
+        set line(S) [+ $centre [* $middle $quarter]]
+        set line(A) $centre
+        set line(B) [- $centre [* $middle $quarter]]
+        set row_line($row) [array get line]
+
+        # strips: dummies' outer strips on the adjacent drain
+        for {set k 0} {$k <= $last} {incr k} {
+            if {$k % 2 == 0 && $k > 0 && $k < $last} {
+                set net S
+            } else {
+                set net [lindex $pattern [max 0 [min [- $k 1] [- $fingers 1]]]]
+            }
+            strip_via $row $k $line($net)
+        }
+        foreach net {S A B} {
+            wire m3 [strip $row 0] $line($net) [strip $row $last] $line($net)
+        }
+        wire m3 $source_x $line(S) [strip $row 0] $line(S)
+        wire m3 $a_drain_x $line(A) [strip $row 0] $line(A)
+        wire m3 [strip $row $last] $line(B) $b_drain_x $line(B)
+        via $source_x $line(S) 3 4
+        via $a_drain_x $line(A) 3 4
+        via $b_drain_x $line(B) 3 4
+
+        # gates: A outwards, B towards the middle
+        set last_a 0
+        for {set i 0} {$i < $fingers} {incr i} {
+            set finger [+ $i 1]
+            if {[lindex $pattern $i] eq "A"} {
+                gate_via $row $finger $outer_side
+                set last_a [gate_x $row $finger]
+            } else {
+                gate_via $row $finger $inner_side
+                set first_b [min $first_b [gate_x $row $finger]]
+            }
+        }
+        set a_pin [gate_pin $row $outer_side]
+        wire m3 $a_gate_x $a_pin $last_a $a_pin
+        via $a_gate_x $a_pin 3 4
+
+        # dummies: gate joined to the outer strip in metal 1, on the outer side
+        set contact [gate_y $row $outer_side]
+        set outward [expr {$outer_side eq "top" ? 1 : -1}]
+        set inside [+ $centre [* $outward [- [/ $finger_w 2.0] 0.3]]]
+        foreach finger [list 0 [+ $fingers 1]] strip [list 0 $last] {
+            set strip_x [strip $row $strip]
+            rect m1 [- $strip_x 0.15] $inside [+ $strip_x 0.15] [+ $contact [* $outward 0.105]]
+            wire m1 $strip_x $contact [gate_x $row $finger] $contact 0.21
+        }
+    }
+    wire m3 $first_b $middle_pin $b_gate_x $middle_pin
+
+    # TIES AND WELL
+    foreach tap [list $lower_tap $upper_tap] {
+        ntap [- $source_x 0.1] [- $tap 0.08] [- $array_right 0.3] [+ $tap 0.08]
+        wire m1 [- $source_x 0.1] $tap [- $array_right 0.3] $tap 0.5
+        via $source_x $tap 1 4
+    }
+    nwell [- $source_x 0.6] [- $lower_tap 0.6] [+ $array_right 0.1] [+ $upper_tap 0.6]
+
+    # COLUMNS
+    array set lower_line $row_line(${name}_lower)
+    array set upper_line $row_line(${name}_upper)
+    wire m4 $source_x $lower_tap $source_x $upper_tap
+    wire m4 $a_gate_x [gate_pin ${name}_lower bottom] $a_gate_x [gate_pin ${name}_upper top]
+    wire m4 $a_drain_x $lower_line(A) $a_drain_x $upper_line(A)
+    wire m4 $b_drain_x $lower_line(B) $b_drain_x $upper_line(B)
+
+    set pins [dict create \
+        source [list m4 $source_x $upper_tap] \
+        a_gate [list m4 $a_gate_x [gate_pin ${name}_upper top]] \
+        a_drain [list m4 $a_drain_x $upper_line(A)] \
+        b_drain [list m4 $b_drain_x $upper_line(B)] \
+        b_gate [list m3 $b_gate_x $middle_pin]]
+    origin 0 0
+    dict for {net place} $pins {
+        lassign $place layer px py
+        dict set pins $net [list $layer [+ $px $x] [+ $py $y]]
+    }
+    dict set pins width [+ $b_gate_x 0.15]
+    dict set pins height [+ $upper_tap 0.6]
+    return $pins
 }
 
 # CELL WRITING
