@@ -36,15 +36,21 @@ proc wire {layer x1 y1 x2 y2 {width 0.3}} {
         [+ [max $x1 $x2] $half] [+ [max $y1 $y2] $half]
 }
 
-# Via stack from metal low to metal high (1 to 5) centred at x y. Cuts are 0.2 um contacts;
-# pads are 0.3 um at the ends and 0.4 um inside the stack, to meet the minimum metal area,
-# unless the lowest pad is given as {width height}.
+# Via stack from metal low to metal high (1 to 6, 6 being TopMetal1) centred at x y. Cuts are
+# 0.2 um contacts (TopVia1 0.62 um); pads are 0.3 um at the ends and 0.4 um inside the stack,
+# to meet the minimum metal area, unless the lowest pad is given as {width height}. Around
+# TopVia1 the pads are 0.82 um of metal 5 and 1.64 um of TopMetal1, its minimum width.
 proc via {x y low high {pad {0.3 0.3}}} {
     for {set metal $low} {$metal < $high} {incr metal} {
-        rect via$metal [- $x 0.1] [- $y 0.1] [+ $x 0.1] [+ $y 0.1]
+        set half [expr {$metal == 5 ? 0.31 : 0.1}]
+        rect via$metal [- $x $half] [- $y $half] [+ $x $half] [+ $y $half]
     }
     for {set metal $low} {$metal <= $high} {incr metal} {
-        if {$metal == $low} {
+        if {$metal == 6} {
+            lassign {1.64 1.64} width height
+        } elseif {$metal == 5 && $high == 6} {
+            lassign {0.82 0.82} width height
+        } elseif {$metal == $low} {
             lassign $pad width height
         } elseif {$metal == $high} {
             lassign {0.3 0.3} width height
@@ -154,6 +160,23 @@ proc resistor {name x y w l bars} {
     lassign [box values] llx lly urx ury
     set ::device($name) [dict create left $llx bottom $lly right $urx top $ury \
         pitch [+ $w 0.48] width $w]
+}
+
+# MIM capacitor (cap_cmim, no guard ring) of w x l um from the kit's generator, lower-left
+# corner at x y. Its box is the metal 5 bottom plate, 0.6 um around the MIM; the top plate is
+# reached on TopMetal1, which covers the MIM less 0.2 um.
+proc capacitor {name x y w l} {
+    set left [absolute_x $x]
+    set bottom [absolute_y $y]
+    box ${left}um ${bottom}um ${left}um ${bottom}um
+    magic::gencell sg13g2::cap_cmim $name w $w l $l
+    select cell $name
+    lassign [box values] llx lly urx ury
+    if {abs($urx - $llx - $w - 1.2) > 0.003 || abs($ury - $lly - $l - 1.2) > 0.003} {
+        error "$name: drawn [- $urx $llx] x [- $ury $lly] um, expected a 0.6 um plate margin"
+    }
+    set ::device($name) [dict create left $llx bottom $lly right $urx top $ury \
+        centre [snap [/ [+ $lly $ury] 2.0]]]
 }
 
 proc field {name key} {dict get $::device($name) $key}
