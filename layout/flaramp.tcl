@@ -237,8 +237,8 @@ proc gate_via {name i side {high 3}} {
 # lower-left corner at x y. The PB units are drawn as two 5 um fingers that share their
 # VDD strips with the next unit; MN1 and MN2 keep the 10 um fingers of the K = 8 ratio.
 # Rs is five straight bars joined in metal 1: the match merges them into the schematic's bent
-# resistor, and the extracted netlist lacks the four bends, 1.7% of the length, which the
-# heads' resistance nearly makes up (I0 within 1% of the schematic's at tt).
+# resistor. The extracted netlist lacks the four bends, 1.7% of the length, and adds eight
+# heads; at tt the extracted block draws 0.6% more supply current than the schematic.
 # Returns the points where the block's nets can be reached: net {layer x y}.
 proc draw_bias {x y} {
     origin $x $y
