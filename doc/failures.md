@@ -50,14 +50,49 @@ copies of the cells during design (not kept in the repository); the others name 
 9. **A comparison in an ngspice control block read as a redirect** (`if a < b` wrote a file named
    after b). Fix: `lt` and `gt`.
 
-## Still unmet (also in signoff/pending)
+## Closing the corners on the schematic
 
-10. **Offset sigma 7.1 mV against 4 mV** (signoff sim offset, tt, 30 samples). The top mirror's
-    mismatch is amplified by Gmb/Gm1 = 180/43: M7/M8 are 3 um2 (chosen small for the multiplier's
-    pole pair); the bleeders and sinks add about 2.5 mV each. Planned: larger M7/M8 and bleeders
-    within the pole-pair budget, or less Gmb/Gm1.
-11. **Local loop PM 41 degrees at 0.15 nF** (against 45; signoff sim local, tt). Cp1 was cut from
-    37 to 34 um to bring the ramp's INL under 0.35 mV; at 37 um the local loop had 51 degrees and
-    the ramp 0.353 mV. At 0.1 nF (printed row) the local loop is unstable.
-12. **Supply 52 uA against the 45 uA target** (within the 80 uA limit): M7/M8 at 12.8 uA for the
-    multiplier's speed, and the bleeders.
+Scratch figures below come from plain ngspice runs of copies of the cells, with the loop probe
+of the loop bench and the same probe in series with Cb for the local loop; the signoff runs are
+named where they are used.
+
+10. **Offset sigma 7.1 mV against 4 mV** (first cut, signoff sim offset, tt, 30 samples). The top
+    mirror's mismatch reached the input multiplied by Gmb/Gm1 = 4.3 on 3 um2 devices. Fix: Gm1
+    raised (tail 12 uA, pair 72/1 um a side), M7 and M8 at 7 um2 with Gmb/Gm1 near 1.5, sinks at
+    42 um2. Now 2.03 mV sigma (signoff sim offset, tt, 30 samples).
+11. **Local loop 41 degrees at 0.15 nF, ringing at ss_cold** (first cut). The output stage's linear
+    replica ratios cut ML off at 1.2 Iq, so the quiescent GmT had to be three times what the ramp
+    needs, and the light-load crossing sat at 0.6 of the multiplier's pole pair. Fix: a class-AB
+    output stage (fa_out's reference MPR sets V1's rest level R; fa_gm2's NMOS pair MQ/MQR compares
+    V1 with R and drives ML through a 1:2 mirror and M12), which gives ML a peak of 13 times its
+    quiescent share at a quiescent GmT near 0.3 mS, and a floor source keeps ML and V2 alive
+    while OUT sources.
+12. **First class-AB draft: phase margin 42 to 48 degrees at 1.5 nF and DC gain 72.9 dB at
+    ff_hot, 0.15 V** (scratch, every corner). The local loop crossed at 0.74 MHz at 1.5 nF, under
+    the 0.86 MHz GBW, and at ff_hot V1 sat only 0.33 V below VDD, so M7C, M8C and the input pair
+    ran out of saturation room; ML (l = 0.5 um) had 1.5 uS/uA of output conductance at 0.15 V.
+    Fix: MP denser (12/1 um at 9.4 uA, Vsg 0.42 V at ff_hot), ML longer, and the first stage
+    resized below.
+13. **Local loop unstable at 0.15 nF after a smaller Cp1** (scratch, tt and ff_hot, M7/M8 at 12 uA
+    with Cp1 22 um). Raising Gmb did not move the -180 degree point of the local loop (about
+    15 MHz): it is set by the capacitance at Y, about 200 fF effective, of which the wide
+    l = 4 um NMOS cascode's drain and M8's gate are the largest parts. Fix: cascodes back to
+    24/2 um, M7 and M8 at 20/0.35 um, Cp1 sized from the local loop's margin at ss_cold and
+    ff_hot (38 um, now two plates).
+14. **PMOS cascodes at l = 1 um for gain cut the local loop's gain margin to 1.3 dB** (scratch,
+    tt). M7C's gate capacitance loads D7, inside the multiplier's loop. Reverted to l = 0.5 um.
+15. **Half-size M8 with a bleeder on the diode side only: 10 mV of systematic offset** (scratch,
+    tt). The bleeder at D7 (Vds near 0.95 V) carried 20% more than the sinks at 0.22 V by its
+    output conductance. A cascoded bleeder fixed the balance, but the DC gain gained nothing and
+    the phase margin at 1.5 nF fell to 48.9 degrees at ss_cold, so the symmetric mirror was kept.
+16. **DC gain 77 to 79 dB at ff_hot, 0.15 V output, over five sizings** (scratch). The NMOS
+    devices of this kit give gm/gds near 40 almost whatever their length, so the folded cascode
+    gave about 50 dB at ff_hot and the output stage 26 to 28 dB at 0.15 V, where ML sits 6 to
+    13 mV above saturation. Fix: the tail raised to 12 uA with the pair scaled (Gm1 up by 1.5,
+    about +2.5 dB), Rb (l = 39 um) and Cp1 raised to keep GBW and the local loop's crossing, and
+    ML at 48/2 um: 80.6 dB at ff_hot and 80.2 dB at ff_hot with 1.08 V (signoff sim loop). The
+    85 dB design target stays missed at ff_hot.
+17. **The output stage's quiescent current spans -32% to +45% of typical** (signoff sim supply,
+    own_r17_iq: 6.4 uA at ss_cold, 13.5 uA at ff_hot, 9.35 uA at tt). fa_out copies the
+    constant-gm bias, whose current is PTAT by design, so that GmT holds over temperature. Not
+    fixed: a flatter current would need a second reference; the row is printed and listed.
