@@ -1,12 +1,15 @@
 flaramp loop: loop gain, broken between OUT and INN by Tian's probe, DC loop closed
 * Figures (scripts/loopgain.py): a0_db, ugf_mhz, pm_deg, gm_db.
-* The whole IP; INN is sensed at the OUT pin through the probe VTIAN/ITIAN. OUT drives {cload}
-* through the declared line resistance {rline} (0 for every locked row) and sources {iload}
-* into the line (0 but for the project's row that loads it with the ramp's current).
+* The whole IP; INN is sensed at the OUT pin through the probe VTIAN/ITIAN, OUTC is joined to
+* OUT. OUT drives {cload}, lumped when {rline} is 0 (every locked row), else spread along the
+* ramp line's RC ladder (line.inc) of total resistance {rline}; OUT sources {iload} at the
+* line's far end (0 but for the project's row that loads it with the ramp's current).
 * Operating point: first a transient power-up (VDD from 0 in 10 us), whose end must be still;
 * then VDD's ramp is replaced by its final value and each AC run takes its operating point from
 * ngspice's transient operating point with the supplies ramped (optran), which must land on the
 * power-up's end (v(out) within 20 uV). Otherwise no data is written and the run fails.
+* The power-up steps 2 ns at most: at 20 ns, gear damped a 30 MHz ring numerically and the
+* power-up looked still while OUT rang at 0.13 V peak to peak.
 .param vdd=1.2 vout=0.3 cload=1n rline=0 iload=0
 .include ../cells/flaramp.spice
 VDD vdd 0 DC {vdd} PWL(0 0 10u {vdd})
@@ -16,12 +19,13 @@ RIN insrc inp 1k
 XDUT vdd vss inp inn out out flaramp
 VTIAN out inn DC 0 AC 1
 ITIAN 0 out DC 0 AC 0
+.include line.inc
 .if (rline > 0)
-RLINE out line {rline}
+XLINE out line ramp_line rtotal={rline} ctotal={cload}
 .else
 VLINE out line 0
-.endif
 CL line 0 {cload}
+.endif
 * ngspice's transient operating point (optran) takes a source's transient value; a DC-only
 * current source entered it as 0, so the load has a constant PWL too.
 ILOAD line 0 DC {iload} PWL(0 {iload} 1 {iload})
@@ -32,7 +36,7 @@ set wr_singlescale
 set wr_vecnames
 set numdgt=12
 save v(out) v(inn) i(vtian)
-tran 20n 80u
+tran 2n 80u 0 2n
 meas tran out_pp pp v(out) from=70u to=80u
 meas tran out_end find v(out) at=80u
 set out_end_v = "$&out_end"
@@ -51,11 +55,11 @@ else
  else
   alter vtian acmag=1
   alter itian acmag=0
-  ac dec 40 0.1 1g
+  ac dec 40 0.1 10g
   set tian_run1 = $curplot
   alter vtian acmag=0
   alter itian acmag=1
-  ac dec 40 0.1 1g
+  ac dec 40 0.1 10g
   let tian_vx1 = {$tian_run1}.v(out)
   let tian_va1 = {$tian_run1}.v(inn)
   let tian_i1 = {$tian_run1}.i(vtian)

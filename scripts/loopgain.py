@@ -29,11 +29,11 @@ The runs and the data file, in .control (after whatever power-up sets the operat
     set numdgt=12
     alter vtian acmag=1
     alter itian acmag=0
-    ac dec 40 0.1 1g
+    ac dec 40 0.1 10g
     set tian_run1 = $curplot
     alter vtian acmag=0
     alter itian acmag=1
-    ac dec 40 0.1 1g
+    ac dec 40 0.1 10g
     let tian_vx1 = {$tian_run1}.v(out)
     let tian_va1 = {$tian_run1}.v(inn)
     let tian_i1 = {$tian_run1}.i(vtian)
@@ -45,7 +45,7 @@ The runs and the data file, in .control (after whatever power-up sets the operat
 Run 1 injects a voltage (VTIAN AC 1, ITIAN AC 0), run 2 a current (VTIAN AC 0, ITIAN AC 1);
 in each, v(X), v(A) and the probe current i(vtian) (flowing from X through VTIAN into A) are
 written as complex vectors. The sweep's points per decade and range are the deck's (at least 10
-a decade; from 0.1 Hz or 1 Hz up to where |T| is well below 1).
+a decade; from 0.1 Hz or 1 Hz up to 10 GHz, where |T| is well below 1 and falling or level).
 
 Combination (the formula of Tian's paper as written for SPICE probes). With v1 = v(X) and i1 the
 probe current in run 1, v2 = v(X) and i2 in run 2,
@@ -79,11 +79,17 @@ Figures:
   |T| >= 1 (a conditionally stable loop) are listed as notes; but when they do not pair up
   (down and up crossings of the negative real axis beyond -1 differ in number, so Nyquist's
   count says the closed loop is unstable), the one with the smallest |T| stands as a
-  candidate too, and the printed figure is then <= 0 dB. When no candidate lies in the sweep,
-  gm_db is the attenuation -20 log10 |T| at the sweep's top frequency, with a note: if the
-  phase crosses -180 beyond the sweep, |T| is lower there as long as |T| keeps falling, so the
-  true margin is at least that figure. That assumption is checked: |T| at the top frequency
-  must be the lowest of the sweep's last decade, else the script fails (extend the sweep).
+  candidate too, and the printed figure is then <= 0 dB.
+- Above the sweep: |T| over the sweep's last decade must bound what lies beyond its top. If
+  |T| falls at the top, any -180 crossing beyond has at least the top's attenuation. If |T|
+  rises there but by at most 1 dB (LEVEL_DB), and stays at least 1 dB below 1, it is level:
+  the asymptote that a capacitive feedthrough across the break leaves far above the
+  devices' transit frequencies, and the bound is the last decade's least attenuation less
+  its rise once more. That bound is a GM candidate too, so gm_db is printed
+  even when the phase never reaches -180 in the sweep (with a note). A larger rise, or a
+  level too close to 1, leaves both margins undecided: the script fails (extend the sweep).
+  The decks therefore sweep to 10 GHz, where only that feedthrough is left. Below -200 dB
+  (FLOOR_DB) |T| is the rounding of the file's 12 digits and counts as -200 dB.
 """
 
 import argparse
@@ -93,6 +99,9 @@ import sys
 
 import wrdata
 from sigtools import crossings
+
+LEVEL_DB = 1.0  # |T| counts as level at the top within this over the last decade
+FLOOR_DB = -200.0  # below this, |T| is the rounding of the data file's 12 digits
 
 VECTORS = ("tian_vx1", "tian_va1", "tian_i1", "tian_vx2", "tian_va2", "tian_i2")
 
@@ -180,8 +189,7 @@ def margins(freq, tvals, bandpass=False):
         raise wrdata.MeasureError("|T| never crosses 1 going down")
     ugf = downs[0][0]
     pm_worst = min(u[2] for u in unity)
-    if gm is None:
-        gm = _top_attenuation(freq, db, ph, notes)
+    gm = _worst_gm(gm, _beyond_sweep(freq, db, notes), notes)
     return {"a0_db": a0, "ugf_mhz": ugf / 1e6, "pm_deg": pm_worst, "gm_db": gm,
             "notes": notes}
 
@@ -220,19 +228,43 @@ def _phase_margins(freq, tvals, notes):
     return unity, gm, db, ph
 
 
-def _top_attenuation(freq, db, ph, notes):
-    """gm_db where the phase never crosses -180 deg in the sweep: the attenuation at the top,
-    a lower bound while |T| keeps falling (checked over the last decade)."""
+def _beyond_sweep(freq, db, notes):
+    """A lower bound on the attenuation at any -180 deg crossing above the sweep's top, from
+    |T| over the sweep's last decade; raises MeasureError when |T| may still grow there."""
     top = 10 ** (math.log10(freq[-1]) - 1.0)
-    last_decade = [d for f, d in zip(freq, db) if f >= top]
-    if db[-1] > min(last_decade):
+    if freq[0] > top:
+        raise wrdata.MeasureError("the sweep spans less than a decade")
+    last_decade = [max(d, FLOOR_DB) for f, d in zip(freq, db) if f >= top]
+    rise = last_decade[-1] - min(last_decade)
+    if rise <= 0:
+        bound = -last_decade[-1]
+        notes.append(f"# |T| falls at the top of the sweep: above {freq[-1]:.6g} Hz the "
+                     f"attenuation stays over {bound:.3f} dB")
+        return bound
+
+    # A level asymptote is approached at least ten times slower each decade, so the last
+    # decade's rise, added once more, covers all that lies above the top.
+    bound = -(max(last_decade) + rise)
+    if rise > LEVEL_DB or bound < LEVEL_DB:
         raise wrdata.MeasureError(
-            "no phase crossing of -180 deg in the sweep, and |T| rises in its last decade: "
-            "the attenuation at the top is no safe bound; extend the sweep")
-    notes.append(f"# no -180 deg crossing in the sweep (phase at the top {ph[-1]:.2f} deg): "
-                 f"gm_db is the attenuation at {freq[-1]:.6g} Hz, a lower bound while |T| "
-                 f"keeps falling")
-    return -db[-1]
+            f"|T| rises {rise:.3f} dB in the sweep's last decade, to {last_decade[-1]:.3f} dB at "
+            f"{freq[-1]:.6g} Hz: not level (within {LEVEL_DB:g} dB, and {LEVEL_DB:g} dB or more "
+            f"below 1), so the margins above the top are unknown; extend the sweep")
+    notes.append(f"# |T| rises {rise:.4f} dB in the last decade, level at the top: above "
+                 f"{freq[-1]:.6g} Hz the attenuation stays over {bound:.3f} dB")
+    return bound
+
+
+def _worst_gm(gm, bound, notes):
+    """The in-sweep gain margin (None: no candidate) or the bound above the sweep, the lower."""
+    if gm is not None and gm <= bound:
+        return gm
+    if gm is None:
+        notes.append("# no -180 deg crossing in the sweep: gm_db is the bound above its top")
+    else:
+        notes.append("# the bound above the sweep's top is below every in-sweep GM: gm_db is "
+                     "that bound")
+    return bound
 
 
 def _bandpass_margins(freq, tvals):
@@ -267,8 +299,7 @@ def _bandpass_margins(freq, tvals):
     else:
         ugf, pm = 0.0, 180.0
         notes.append("# |T| < 1 over the whole sweep: no unity crossing, pm_deg printed as 180")
-    if gm is None:
-        gm = _top_attenuation(freq, db, ph, notes)
+    gm = _worst_gm(gm, _beyond_sweep(freq, db, notes), notes)
     return {"a0_db": max(db), "ugf_mhz": ugf / 1e6, "pm_deg": pm, "gm_db": gm, "notes": notes}
 
 

@@ -36,7 +36,7 @@ PROBE_LINES = [
     "set numdgt=12",
     "alter vtian acmag=1",
     "alter itian acmag=0",
-    "ac dec 40 0.1 1g",
+    "ac dec 40 0.1 10g",
     "set tian_run1 = $curplot",
     "alter vtian acmag=0",
     "alter itian acmag=1",
@@ -138,7 +138,7 @@ class NgspiceDecksTest(unittest.TestCase):
         cls.data = {}
         cls.out = {}
         for deck in ("tian_loaded.sp", "tian_loaded_mirrored.sp", "tian_2pole.sp",
-                     "tian_3pole.sp"):
+                     "tian_3pole.sp", "tian_line.sp"):
             folder = os.path.join(cls.tmp.name, deck[:-3])
             os.mkdir(folder)
             cls.data[deck] = run_deck(deck, folder)
@@ -168,7 +168,7 @@ class NgspiceDecksTest(unittest.TestCase):
         self.assertAlmostEqual(want["a0_db"], 20 * math.log10(50), delta=1e-4)
         # One pole: no -180 degree crossing; the top's attenuation is printed and noted.
         a0, poles = loop_model("tian_loaded.sp")
-        top = 20 * math.log10(a0 / math.sqrt(1 + (1e9 / poles[0]) ** 2))
+        top = 20 * math.log10(a0 / math.sqrt(1 + (1e10 / poles[0]) ** 2))
         self.assertAlmostEqual(got["gm_db"], -top, delta=0.01)
         self.assertIn("no -180 deg crossing", self.out["tian_loaded.sp"][0])
 
@@ -202,11 +202,36 @@ class NgspiceDecksTest(unittest.TestCase):
         self.assertAlmostEqual(want["pm_deg"], 180 - 3 * math.degrees(
             math.atan(math.sqrt(4 ** (2 / 3) - 1))), delta=0.01)
 
+    def test_line_rising_to_a_level_at_the_top(self):
+        """|T| rises through the sweep's last decade toward the feedthrough's level; gm_db is
+        that level less the last decade's rise once more, and PM and UGF are as by hand."""
+        p = deck_params("tian_line.sp")
+        c_sum = p["co"] + p["ci"] + 2 * p["cf"]
+
+        def t_of(f):
+            s = 2j * math.pi * f
+            line = s * p["cl"] / (1 + s * p["rs"] * p["cl"])
+            return (p["gm"] - 2 * s * p["cf"]) / (1 / p["ro"] + 1 / p["ri"] + s * c_sum + line)
+
+        def db(f):
+            return 20 * math.log10(abs(t_of(f)))
+
+        self.assertGreater(db(1e10), db(1e9))
+        ugf = bisect_log(lambda f: abs(t_of(f)) - 1, 1e3, 1e6)
+        got = self.out["tian_line.sp"][1]
+        self.assertAlmostEqual(got["a0_db"], db(F_LOW), delta=0.01)
+        self.assertAlmostEqual(got["ugf_mhz"] * 1e6 / ugf, 1, delta=0.0025)
+        self.assertAlmostEqual(got["pm_deg"], 180 + math.degrees(cmath.phase(t_of(ugf))),
+                               delta=0.25)
+        self.assertAlmostEqual(got["gm_db"], -(2 * db(1e10) - db(1e9)), delta=0.01)
+        self.assertAlmostEqual(got["gm_db"], 20 * math.log10(c_sum / (2 * p["cf"])), delta=0.05)
+        self.assertIn("level at the top", self.out["tian_line.sp"][0])
+
     def test_decks_hold_the_documented_probe(self):
         doc_lines = [line.strip() for line in loopgain.__doc__.splitlines()]
         for line in PROBE_LINES:
             self.assertIn(line, doc_lines, "docstring lacks a probe line")
-        for deck in ("tian_loaded.sp", "tian_2pole.sp", "tian_3pole.sp"):
+        for deck in ("tian_loaded.sp", "tian_2pole.sp", "tian_3pole.sp", "tian_line.sp"):
             with open(os.path.join(CASES, deck), encoding="ascii") as handle:
                 deck_lines = [line.strip() for line in handle]
             for line in PROBE_LINES:
@@ -329,6 +354,47 @@ class SyntheticTest(unittest.TestCase):
         self.assertAlmostEqual(got["gm_db"], -(40 - 60 * (1 + 1 / 6 + 1) / 5), delta=1e-3)
         self.assertIn("unstable", out)
 
+    # |T| rises 0.5 dB over the last decade to a level: the bound above the top is 11.5 dB
+    # (level -12 dB, less the rise once more) or 29.5 dB; the in-sweep GMs are 20.25 dB and more.
+    DB_IN_SWEEP_WORST = [(-1, 40), (3.0, -20), (4.0, -25), (8, -30.5), (9, -30)]
+    DB_TOP_WORST = [(-1, 40), (3.0, -20), (4.0, -25), (8, -12.5), (9, -12)]
+
+    def test_level_top_in_sweep_gm_worst(self):
+        got, out = self.run_ok(*synthetic(self.DB_IN_SWEEP_WORST, self.PHASE_GM))
+        self.assertAlmostEqual(got["gm_db"], 20.25, delta=1e-3)
+        self.assertIn("attenuation stays over 29.500 dB", out)
+
+    def test_level_top_bound_worst(self):
+        got, out = self.run_ok(*synthetic(self.DB_TOP_WORST, self.PHASE_GM))
+        self.assertAlmostEqual(got["gm_db"], 11.5, delta=1e-3)
+        self.assertIn("GM 20.250", out)
+        self.assertIn("below every in-sweep GM", out)
+
+    def test_level_top_without_phase_crossing(self):
+        got, out = self.run_ok(*synthetic([(-1, 60), (8, -40.4), (9, -40)],
+                                          [(-1, 0), (4, -170), (9, -179)]))
+        self.assertAlmostEqual(got["gm_db"], 39.6, delta=1e-3)
+        self.assertIn("no -180 deg crossing", out)
+
+    def test_top_undecided_fails(self):
+        with self.subTest("rising 3 dB, no phase crossing"):
+            self.run_fails(*synthetic([(-1, 60), (8, -40), (9, -37)], [(-1, 0), (9, -170)]),
+                           "rises 3.000 dB")
+        with self.subTest("rising 3 dB past an in-sweep phase crossing"):
+            self.run_fails(*synthetic([(-1, 40), (3.0, -20), (4.0, -25), (8, -15), (9, -12)],
+                                      self.PHASE_GM), "rises 3.000 dB")
+        with self.subTest("level, but too close to 1"):
+            self.run_fails(*synthetic([(-1, 60), (3, -20), (8, -0.8), (9, -0.5)],
+                                      [(-1, 0), (4, -170), (9, -179)]), "not level")
+        with self.subTest("rising out of the rounding floor"):
+            self.run_fails(*synthetic([(-1, 60), (8, -210), (9, -150)], [(-1, 0), (9, -170)]),
+                           "rises 50.000 dB")
+
+    def test_rounding_floor_is_no_rise(self):
+        got, out = self.run_ok(*synthetic([(-1, 60), (8.5, -260), (9, -230)],
+                                          [(-1, 0), (9, -170)]))
+        self.assertAlmostEqual(got["gm_db"], 200, delta=1e-3)
+
     def test_errors(self):
         falling = synthetic([(-1, 60), (9, -70)], [(-1, 0), (9, -90)])
         with self.subTest("never below 1"):
@@ -337,7 +403,7 @@ class SyntheticTest(unittest.TestCase):
             self.run_fails(*synthetic([(-1, -3), (9, -70)], [(-1, 0), (9, -90)]), "below 1")
         with self.subTest("rising at the top, no crossing"):
             self.run_fails(*synthetic([(-1, 60), (8, -80), (9, -60)],
-                                      [(-1, 0), (9, -170)]), "rises in its last decade")
+                                      [(-1, 0), (9, -170)]), "rises .* in the sweep's last decade")
         with self.subTest("positive feedback"):
             self.run_fails(falling[0], [-t for t in falling[1]], "positive feedback")
 
@@ -456,6 +522,8 @@ class BandpassTest(SyntheticTest):
                           "not within")
         self.run_bp_fails(*synthetic([(-1, -40), (9, 10)], [(-1, 90), (9, -90)]),
                           "top of the sweep")
+        self.run_bp_fails(*synthetic([(-1, -40), (6, 10), (8, -60), (9, -50)],
+                                     [(-1, 90), (9, -170)]), "rises 10.000 dB")
 
 
 if __name__ == "__main__":

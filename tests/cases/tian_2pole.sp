@@ -24,11 +24,11 @@ set wr_vecnames
 set numdgt=12
 alter vtian acmag=1
 alter itian acmag=0
-ac dec 40 0.1 1g
+ac dec 40 0.1 10g
 set tian_run1 = $curplot
 alter vtian acmag=0
 alter itian acmag=1
-ac dec 40 0.1 1g
+ac dec 40 0.1 10g
 let tian_vx1 = {$tian_run1}.v(out)
 let tian_va1 = {$tian_run1}.v(inn)
 let tian_i1 = {$tian_run1}.i(vtian)

@@ -125,7 +125,8 @@ CI (`.ci/run`) installs what it uses and calls `make test`.
 
 ```
 cells/      one subcircuit a file: flaramp (top), fa_bias, fa_gm1, fa_gm2, fa_out
-benches/    plain ngspice decks: loop, local, supply, settle, step, offset, ramp, startup, bias, gm2dc
+benches/    plain ngspice decks: loop, local, supply, settle, step, offset, ramp, startup, bias, gm2dc;
+            line.inc (the ramp line as an RC ladder)
 scripts/    measurement code (loop gain by Tian's probe, settling, overshoot, ramp INL, start-up
             time), the results-table generator; each with tests in tests/
 signoff/    flaramp.toml (kind models), flaramp.limits.toml (copy of the lock), pending
@@ -134,7 +135,11 @@ docs/       review.md (the design review's findings and what shows each), failur
 ```
 
 The benches: every deck uses {vdd} and the parameters its rows set, declares {rline} = 0,
-senses INN at the OUT pin, drives the input through 1 kohm with 10 ns edges, and takes its
-operating point from a transient power-up. A failed measure voids the run (no figure), never
-leaves an old value. The loop benches break the loop with Tian's double-injection probe;
-`local` puts the probe in series with Cb, where the multiplier's local loop passes.
+senses INN and OUTC at the OUT pin, drives the input through 1 kohm with 10 ns edges, and
+takes its operating point from a transient power-up. A failed measure voids the run (no
+figure), never leaves an old value. The loop benches break the loop with Tian's
+double-injection probe; `local` puts the probe between OUT and OUTC, Cb's return, where the
+multiplier's local loop passes. With {rline} > 0 the loop benches spread {cload} along the
+ramp line's RC ladder. Every bench but `gm2dc` (which wires the blocks apart) instantiates
+the top cell and probes nets only, never devices, so it can run on an extracted netlist;
+`bias` reads its currents from sense copies of the devices outside the IP.

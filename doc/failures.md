@@ -61,3 +61,22 @@ copies of the cells during design (not kept in the repository); the others name 
     the ramp 0.353 mV. At 0.1 nF (printed row) the local loop is unstable.
 12. **Supply 52 uA against the 45 uA target** (within the 80 uA limit): M7/M8 at 12.8 uA for the
     multiplier's speed, and the bleeders.
+13. **The ramp line as drawn makes OUT ring at 0.15 nF** (signoff sim loop and local, rline =
+    527 ohm as a 20-section RC ladder). OUT moves 126 mV peak to peak at tt, 88 mV at ss_cold
+    and 14 mV at ff_hot in the power-up's last 10 us, and 26 mV at ss_cold with 1.5 nF. At 1.5 nF
+    tt the main loop keeps 80.9 degrees and the local loop 124 degrees. Cause: the line's
+    resistance hides most of the load from OUT at the local loop's crossing, so the crossing
+    moves up into the multiplier's poles (the local loop at 0.15 nF, tt, falls from 41 degrees
+    at 0 ohm to 60 degrees at 100 ohm, then -47 at 300 ohm and -62 at 527 ohm). Open: the local
+    loop's crossing must be set with the line's resistance in place.
+
+## Benches
+
+14. **The loop and local benches' power-up looked still while OUT rang at 30 MHz.** With the
+    ramp line at 0.15 nF, the 20 ns steps of the power-up let gear damp the ring numerically:
+    the bench saw 2 nV of movement and printed a phase margin of 94.6 degrees for a circuit
+    that rings at 0.13 V peak to peak with 2 ns steps. At ff_hot only the check that the AC
+    operating point lands on the power-up's end failed. Fix: both benches step 2 ns at most in
+    the power-up (about 21 s a run instead of 7 s at tt). With the finer steps the power-up also
+    shows OUT ringing without a line at 0.1 nF (tt, ss_cold) and at ss_cold 0.15 nF 0.5 V,
+    where the benches printed margins before (-93.1 degrees for pm, -27.6 for the local loop).

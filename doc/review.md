@@ -15,6 +15,6 @@ with estimated wire loads; nothing is drawn or extracted yet).
 | R5 | the ramp's reset rests on a weak class-A sink | ML's peak sink = N*I_PB = 6 x Iq; MP sources over 20 x Iq | row `own_r5_fall_300mv` (falling 300 mV at 1.5 nF within 12 us) | met at tt (5.5 us at 1.5 nF); ss_cold 0.15 nF rings (pending, see R3) |
 | R6 | DC gain has only two gain nodes; the output stage is weak at 0.15 V, ff_hot | cascoded top mirror (low-voltage cascode), bleeding for the NMOS side's output resistance | row `dc_gain` every corner, 0.15/0.3/0.5 V | met at tt (81.6 dB at 0.15 V), unmet at ff_hot (pending) |
 | R7 | an NMOS-sensed start-up can't tell the core is on at ff_hot | PMOS sense (MS1) and PMOS injector (MS3); pull-down gated by PC | row `own_r7_leftover` (bench bias: injector current / I0 at ss_cold and ff_hot, 1 us and 1 ms ramps); planted fault `startup_gate_on_pb` | met (at most 0.01%); the fault is caught |
-| R8 | an unnamed line resistance flatters PM | every deck declares {rline} = 0 and senses INN at the OUT pin | every deck; a later own row with a realistic line resistance | declared; the realistic-rline row is not built yet (pending) |
+| R8 | an unnamed line resistance flatters PM | every deck declares {rline} = 0 and senses INN at the OUT pin; loop and local model the line as a 20-section RC ladder when {rline} > 0 | rows `own_r8_line_pm`, `own_r8_line_local_pm` (a Metal3 line 4 um wide and 20.48 mm long, 527 ohm, 0.15 and 1.5 nF, every corner) | unmet: OUT rings at 0.15 nF at every corner and at ss_cold 1.5 nF (pending); met at tt and ff_hot 1.5 nF |
 | R9 | the loop was measured only at quiescent, not while OUT sources 35 uA | MP in weak inversion so GmT holds when ML shuts; loop bench takes {iload} | rows `own_r9_pm_35u`, `own_r9_ugf_35u` (bench loop at 1 nF, 35 uA) | met at every corner (53 degrees and 0.38 MHz worst) |
 | R10 | budget arithmetic; offset needs large sinks | sinks 18 um2 at gm/I ~ 11, pair 60 um2 | rows `idd`, `offset` | `idd` met (52.6 uA at tt, target 45 missed); `offset` unmet: 7.1 mV sigma, set by M7/M8's mismatch times Gmb/Gm1 (pending) |
