@@ -96,3 +96,22 @@ named where they are used.
     own_r17_iq: 6.4 uA at ss_cold, 13.5 uA at ff_hot, 9.35 uA at tt). fa_out copies the
     constant-gm bias, whose current is PTAT by design, so that GmT holds over temperature. Not
     fixed: a flatter current would need a second reference; the row is printed and listed.
+18. **The ramp line as drawn made the first cut ring at 0.15 nF** (signoff sim loop and local, first-cut cells, rline =
+    527 ohm as a 20-section RC ladder). OUT moves 126 mV peak to peak at tt, 88 mV at ss_cold
+    and 14 mV at ff_hot in the power-up's last 10 us, and 26 mV at ss_cold with 1.5 nF. At 1.5 nF
+    tt the main loop keeps 80.9 degrees and the local loop 124 degrees. Cause: the line's
+    resistance hides most of the load from OUT at the local loop's crossing, so the crossing
+    moves up into the multiplier's poles (the local loop at 0.15 nF, tt, falls from 41 degrees
+    at 0 ohm to 60 degrees at 100 ohm, then -47 at 300 ohm and -62 at 527 ohm). Open: the local
+    loop's crossing must be set with the line's resistance in place.
+
+## Benches
+
+19. **The loop and local benches' power-up looked still while OUT rang at 30 MHz.** With the
+    ramp line at 0.15 nF, the 20 ns steps of the power-up let gear damp the ring numerically:
+    the bench saw 2 nV of movement and printed a phase margin of 94.6 degrees for a circuit
+    that rings at 0.13 V peak to peak with 2 ns steps. At ff_hot only the check that the AC
+    operating point lands on the power-up's end failed. Fix: both benches step 2 ns at most in
+    the power-up (about 21 s a run instead of 7 s at tt). With the finer steps the power-up also
+    shows OUT ringing without a line at 0.1 nF (tt, ss_cold) and at ss_cold 0.15 nF 0.5 V,
+    where the benches printed margins before (-93.1 degrees for pm, -27.6 for the local loop).
