@@ -3,11 +3,12 @@ flaramp local: the multiplier's local loop, broken at OUTC (Cb's return) by Tian
 * The local loop V1 -> OUT -> Cb -> M7/M8 -> V1 closes only through OUTC, which the IP joins to
 * OUT at its boundary; the probe stands there, between OUT and OUTC, on the top cell as drawn.
 * The main loop stays closed (INN tied to OUT at the OUT pin). OUT drives {cload}, lumped when
-* {rline} is 0, else spread along the ramp line's RC ladder (line.inc).
+* {rline} is 0, else spread along the ramp line's RC ladder (line.inc), and sources {iload}
+* into the line (the ramp's current for the crossing while sourcing).
 * Operating point as in the loop bench: a transient power-up that must end still, then each AC
 * run's transient operating point (optran), which must land on the power-up's end (v(out)
 * within 20 uV). The power-up steps 2 ns at most, so that a ring at tens of MHz shows.
-.param vdd=1.2 vout=0.3 cload=150p rline=0
+.param vdd=1.2 vout=0.3 cload=150p rline=0 iload=0
 .include ../cells/flaramp.spice
 .include line.inc
 VDD vdd 0 DC {vdd} PWL(0 0 10u {vdd})
@@ -23,6 +24,7 @@ XLINE out line ramp_line rtotal={rline} ctotal={cload}
 VLINE out line 0
 CL line 0 {cload}
 .endif
+ILOAD line 0 DC {iload} PWL(0 {iload} 1 {iload})
 .csparam vdd_cs={vdd}
 .control
 set num_threads=1

@@ -87,7 +87,11 @@ Figures:
   devices' transit frequencies, and the bound is the last decade's least attenuation less
   its rise once more. That bound is a GM candidate too, so gm_db is printed
   even when the phase never reaches -180 in the sweep (with a note). A larger rise, or a
-  level too close to 1, leaves both margins undecided: the script fails (extend the sweep).
+  level too close to 1, leaves both margins undecided, unless the rise is a feedthrough far
+  below 1: at most 40 dB a decade (STEEP_DB) and, carried on at its own rate for two more
+  decades (BEYOND_DECADES, past the MOS devices' transit frequency), still 40 dB (FAR_DB)
+  below 1; the bound is then that extrapolated attenuation. Otherwise the script fails
+  (extend the sweep).
   The decks therefore sweep to 10 GHz, where only that feedthrough is left. Below -200 dB
   (FLOOR_DB) |T| is the rounding of the file's 12 digits and counts as -200 dB.
 """
@@ -102,6 +106,9 @@ from sigtools import crossings
 
 LEVEL_DB = 1.0  # |T| counts as level at the top within this over the last decade
 FLOOR_DB = -200.0  # below this, |T| is the rounding of the data file's 12 digits
+BEYOND_DECADES = 2.0  # a steep rise at the top is carried on this far (10 GHz to 1 THz)
+FAR_DB = 40.0  # ... and must stay this far below 1 there
+STEEP_DB = 40.0  # a feedthrough of one or two capacitors rises at most this much a decade
 
 VECTORS = ("tian_vx1", "tian_va1", "tian_i1", "tian_vx2", "tian_va2", "tian_i2")
 
@@ -245,14 +252,25 @@ def _beyond_sweep(freq, db, notes):
     # A level asymptote is approached at least ten times slower each decade, so the last
     # decade's rise, added once more, covers all that lies above the top.
     bound = -(max(last_decade) + rise)
-    if rise > LEVEL_DB or bound < LEVEL_DB:
+    if rise <= LEVEL_DB and bound >= LEVEL_DB:
+        notes.append(f"# |T| rises {rise:.4f} dB in the last decade, level at the top: above "
+                     f"{freq[-1]:.6g} Hz the attenuation stays over {bound:.3f} dB")
+        return bound
+
+    # A steeper rise far below 1 is feedthrough across the break; it is carried on at its own
+    # rate for BEYOND_DECADES, past the transit frequency of the kit's MOS devices.
+    far = last_decade[-1] + rise * BEYOND_DECADES
+    if rise > STEEP_DB or far > -FAR_DB:
         raise wrdata.MeasureError(
             f"|T| rises {rise:.3f} dB in the sweep's last decade, to {last_decade[-1]:.3f} dB at "
             f"{freq[-1]:.6g} Hz: not level (within {LEVEL_DB:g} dB, and {LEVEL_DB:g} dB or more "
-            f"below 1), so the margins above the top are unknown; extend the sweep")
-    notes.append(f"# |T| rises {rise:.4f} dB in the last decade, level at the top: above "
-                 f"{freq[-1]:.6g} Hz the attenuation stays over {bound:.3f} dB")
-    return bound
+            f"below 1), nor a feedthrough that stays {FAR_DB:g} dB below 1 for "
+            f"{BEYOND_DECADES:g} more decades at that rate (at most {STEEP_DB:g} dB a decade), "
+            f"so the margins above the top are unknown; extend the sweep")
+    notes.append(f"# |T| rises {rise:.4f} dB in the last decade, far below 1: carried on for "
+                 f"{BEYOND_DECADES:g} decades above {freq[-1]:.6g} Hz the attenuation stays over "
+                 f"{-far:.3f} dB")
+    return -far
 
 
 def _worst_gm(gm, bound, notes):

@@ -390,6 +390,24 @@ class SyntheticTest(unittest.TestCase):
             self.run_fails(*synthetic([(-1, 60), (8, -210), (9, -150)], [(-1, 0), (9, -170)]),
                            "rises 50.000 dB")
 
+    def test_steep_feedthrough_far_below_one(self):
+        # 10 dB a decade up to -100 dB at the top: carried on two decades, 80 dB of attenuation
+        got, out = self.run_ok(*synthetic([(-1, 60), (8, -110), (9, -100)],
+                                          [(-1, 0), (9, -170)]))
+        self.assertAlmostEqual(got["gm_db"], 80, delta=1e-3)
+        self.assertIn("far below 1", out)
+        with self.subTest("an in-sweep GM below the bound"):
+            got, out = self.run_ok(*synthetic([(-1, 40), (3.0, -20), (4.0, -25), (8, -84),
+                                               (9, -74)], self.PHASE_GM))
+            self.assertAlmostEqual(got["gm_db"], 20.25, delta=1e-3)
+            self.assertIn("attenuation stays over 54.000 dB", out)
+        with self.subTest("too steep"):
+            self.run_fails(*synthetic([(-1, 60), (8, -150), (9, -105)], [(-1, 0), (9, -170)]),
+                           "rises 45.000 dB")
+        with self.subTest("carried on, too close to 1"):
+            self.run_fails(*synthetic([(-1, 60), (8, -70), (9, -55)], [(-1, 0), (9, -170)]),
+                           "rises 15.000 dB")
+
     def test_rounding_floor_is_no_rise(self):
         got, out = self.run_ok(*synthetic([(-1, 60), (8.5, -260), (9, -230)],
                                           [(-1, 0), (9, -170)]))
