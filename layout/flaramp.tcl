@@ -110,28 +110,42 @@ proc mos {name type x y w l nf args} {
     set gate [expr {$w / 2.0 + 0.22 + ($w < 0.16 ? 0.01 : 0.0)}]
     set well [expr {[string match *pmos $type] ? 0.31 : 0.0}]
     set width [expr {$nf * $pitch + 0.3 + 2 * $well}]
-    set height [max [+ [* 2 $gate] 0.3] [+ [max $w 0.3] [* 2 $well]]]
-    set left [absolute_x $x]
-    set bottom [absolute_y [- $y [/ $height 2.0]]]
-    set options [dict create conn_gates [> $nf 1] viagate 0]
+    set options [dict merge [dict create conn_gates [> $nf 1] viagate 0 topc 1 botc 1] $args]
     if {$w < 0.3} {dict set options polycov 50}
     if {$l < 0.5} {
         set cover [int [* 100 [/ [- $w 0.37] [- $w 0.15]]]]
         dict set options viasrc $cover
         dict set options viadrn $cover
     }
+
+    # extent above and below the centre line; a side without gate contacts ends at the
+    # n-well or the poly end cap
+    set sides {}
+    set bare [+ [/ [max $w 0.3] 2.0] [max $well 0.18]]
+    set above [expr {[dict get $options topc] ? $gate + 0.15 : $bare}]
+    set below [expr {[dict get $options botc] ? $gate + 0.15 : $bare}]
+    if {[dict get $options topc]} {lappend sides top}
+    if {[dict get $options botc]} {lappend sides bottom}
+    if {[llength $sides] == 2} {
+        set above [max $above [+ [/ [max $w 0.3] 2.0] $well]]
+        set below $above
+    }
+    set height [+ $above $below]
+
+    set left [absolute_x $x]
+    set bottom [absolute_y [- $y $below]]
     box ${left}um ${bottom}um ${left}um ${bottom}um
-    magic::gencell sg13g2::$type $name w $w l $l nf $nf {*}[dict merge $options $args]
+    magic::gencell sg13g2::$type $name w $w l $l nf $nf {*}$options
     select cell $name
     lassign [box values] llx lly urx ury
     if {abs($urx - $llx - $width) > 0.003 || abs($ury - $lly - $height) > 0.003} {
         error "$name: drawn [- $urx $llx] x [- $ury $lly] um, expected $width x $height um"
     }
     set ::device($name) [dict create left $llx bottom $lly right $urx top $ury \
-        first [+ $llx $well 0.15] pitch $pitch gate $gate nf $nf \
-        centre [snap [/ [+ $lly $ury] 2.0]]]
+        first [+ $llx $well 0.15] pitch $pitch gate $gate nf $nf sides $sides \
+        centre [absolute_y $y]]
     for {set i 0} {$i < $nf} {incr i} {
-        foreach side {top bottom} {
+        foreach side $sides {
             set gate_x [gate_x $name $i]
             set gate_y [gate_y $name $side]
             rect m1 [- $gate_x 0.22] [- $gate_y 0.105] [+ $gate_x 0.22] [+ $gate_y 0.105]
@@ -231,6 +245,101 @@ proc gate_via {name i side {high 3}} {
     via $x $pin 2 $high
 }
 
+# ROWS
+
+# A row of fingers of one width and length, gates contacted on one side only (gate top or
+# bottom) and joined by the generator's metal 1 bar. nets names every strip from the left.
+# A strip on the rail net is tied in metal 1 to the tap rail on the side away from the gates
+# (rail {net y}); any other strip is raised in metal 2 to the metal 3 line of its net
+# (lines {net y ...}), which may run over the diffusion. The generator's metal 2 on a rail
+# strip is under the minimum area, so it gets a pad.
+# Returns net {x1 x2 y} for each line drawn.
+proc row {name type x y w l nets args} {
+    array set option {gate top lines {} rail {}}
+    array set option $args
+    set nf [- [llength $nets] 1]
+    set contacts [expr {$option(gate) eq "top" ? {topc 1 botc 0} : {topc 0 botc 1}}]
+    mos $name $type $x $y $w $l $nf {*}$contacts
+    lassign $option(rail) rail_net rail_y
+
+    set away [expr {$option(gate) eq "top" ? -1 : 1}]
+    if {$rail_net ne "" && ($rail_y - [centre $name]) * $away <= 0} {
+        error "$name: the rail must lie on the side away from the gates"
+    }
+
+    set drawn {}
+    for {set k 0} {$k <= $nf} {incr k} {
+        set net [lindex $nets $k]
+        set strip_x [strip $name $k]
+        if {$net eq $rail_net} {
+            rect m1 [- $strip_x 0.15] [centre $name] [+ $strip_x 0.15] $rail_y
+            rect m2 [- $strip_x 0.15] [- [centre $name] 0.25] [+ $strip_x 0.15] \
+                [+ [centre $name] 0.25]
+        } elseif {[dict exists $option(lines) $net]} {
+            set line_y [dict get $option(lines) $net]
+            wire m2 $strip_x [centre $name] $strip_x $line_y
+            via $strip_x $line_y 2 3 {0.3 0.5}
+            dict lappend drawn $net $strip_x
+        } else {
+            error "$name: strip $k on $net has neither a line nor the rail"
+        }
+    }
+    set result {}
+    dict for {net places} $drawn {
+        set line_y [dict get $option(lines) $net]
+        set x1 [min {*}$places]
+        set x2 [max {*}$places]
+        if {$x2 > $x1} {wire m3 $x1 $line_y $x2 $line_y 0.2}
+        dict set result $net [list $x1 $x2 $line_y]
+    }
+    return $result
+}
+
+# The gate bar of a row carried on in metal 1 beyond its end strip (end left or right) to a
+# via stack up to metal high; returns the stack's x.
+proc row_gate {name end {high 3}} {
+    set side [lindex [field $name sides] 0]
+    set gate_y [gate_y $name $side]
+    if {$end eq "right"} {
+        set gate_x [gate_x $name [- [field $name nf] 1]]
+        set via_x [+ [strip $name [field $name nf]] 0.6]
+    } else {
+        set gate_x [gate_x $name 0]
+        set via_x [- [strip $name 0] 0.6]
+    }
+    wire m1 $gate_x $gate_y $via_x $gate_y 0.21
+    via $via_x $gate_y 1 $high
+    return $via_x
+}
+
+# TRACKS
+
+# Metal 4 tracks shared by the sinks, the NMOS band and the PMOS band, as x from the bands'
+# left edge. NB (sinks and NMOS band) and VDD_LEFT (PMOS band) share an x. A and A2, PB and
+# PB2 carry one net on either side of a jog; FL2 and FR2 bring the input pair's drains up to
+# the sinks.
+set band_x 1.0
+array set track {
+    NB -0.45 VDD_LEFT -0.45 R 0.15 A2 2.86 FR 4.3 OUT 6.0 V2 8.6 OUT2 10.12 PB 12.36
+    FL 14.2 Y 16.55 NC 21.88 X 23.2 D7 23.9 V1 27.27 D8 30.4 PC 31.91 PB2 33.36 VDD 35.0
+    VSS 43.0 A 44.15 CS 45.0 FL2 46.4 SQ 49.67 FR2 62.32
+}
+
+proc track_x {net} {
+    + $::band_x $::track($net)
+}
+
+proc column {net y1 y2} {
+    wire m4 [track_x $net] $y1 [track_x $net] $y2
+}
+
+# A jog in metal 3 from one track to another at height y, with its vias.
+proc jog {from to y} {
+    wire m3 [track_x $from] $y [track_x $to] $y
+    via [track_x $from] $y 3 4
+    via [track_x $to] $y 3 4
+}
+
 # FA_BIAS
 
 # Beta multiplier, start-up and bias distribution of cells/fa_bias.spice, drawn from its
@@ -239,7 +348,8 @@ proc gate_via {name i side {high 3}} {
 # Rs is five straight bars joined in metal 1: the match merges them into the schematic's bent
 # resistor. The extracted netlist lacks the four bends, 1.7% of the length, and adds eight
 # heads; at tt the extracted block draws 0.6% more supply current than the schematic.
-# Returns the points where the block's nets can be reached: net {layer x y}.
+# Returns the points where the block's nets can be reached: net {layer x y}, the bias
+# voltages at the top of their metal 4 columns and VSS_HIGH on the VSS column.
 proc draw_bias {x y} {
     origin $x $y
     set width 60.6
@@ -270,7 +380,7 @@ proc draw_bias {x y} {
     }
     mos XMS3 sg13_lv_pmos 27.0 $row_p 0.5 2 1         ;# w=0.5u l=2u
     mos XMP7A sg13_lv_pmos 31.0 $row_p 0.15 0.8 1     ;# w=0.15u l=0.8u
-    mos XMP7B sg13_lv_pmos 33.5 $row_p 1 0.5 1        ;# w=1u l=0.5u
+    mos XMP7B sg13_lv_pmos 33.5 $row_p 1.5 0.5 1      ;# w=1.5u l=0.5u
     resistor XRS 1.0 $rs_bottom 0.5 58 5              ;# w=0.5u l=58u b=4
 
     # TIES AND WELL
@@ -443,10 +553,11 @@ proc draw_bias {x y} {
     set ports [dict create \
         VDD [list m1 18.0 $vdd_tap] \
         VSS [list m1 30.0 $vss_low] \
-        PB [list m4 $pb_x [+ $pb_y 1.0]] \
-        NB [list m3 [strip XMN5 0] $nb_y] \
-        NC [list m3 [gate_x XMN6B 0] $nc_y] \
-        PC [list m3 [gate_x XMS2B 0] $pc_low]]
+        VSS_HIGH [list m4 44.0 $vss_high] \
+        PB [list m4 $pb_x $drain_y] \
+        NB [list m4 $nb_x $drain_y] \
+        NC [list m4 $nc_x $drain_y] \
+        PC [list m4 $pc_x $pc_high]]
     origin 0 0
     dict for {net place} $ports {
         lassign $place layer px py
@@ -482,8 +593,8 @@ proc centroid_row {fingers} {
 # gates leave at the array's top and bottom; device B's gates of both rows meet on one line
 # between the rows. Metal 4 columns gather the source, A's gate and A's drain on the left
 # and B's drain on the right; B's gate ends on metal 3 at the right.
-# Returns net {layer x y} for source, a_gate, a_drain, b_drain and b_gate, with the block's
-# width and height.
+# Returns net {layer x y} for source, a_gate (and a_gate_low, its lower end), a_drain,
+# b_drain and b_gate, with the block's width and height.
 proc draw_pair {name x y w l fingers} {
     origin $x $y
     set finger_w [expr {double($w) / $fingers}]
@@ -589,6 +700,7 @@ proc draw_pair {name x y w l fingers} {
     set pins [dict create \
         source [list m4 $source_x $upper_tap] \
         a_gate [list m4 $a_gate_x [gate_pin ${name}_upper top]] \
+        a_gate_low [list m4 $a_gate_x [gate_pin ${name}_lower bottom]] \
         a_drain [list m4 $a_drain_x $upper_line(A)] \
         b_drain [list m4 $b_drain_x $upper_line(B)] \
         b_gate [list m3 $b_gate_x $middle_pin]]
@@ -600,6 +712,330 @@ proc draw_pair {name x y w l fingers} {
     dict set pins width [+ $b_gate_x 0.15]
     dict set pins height [+ $upper_tap 0.6]
     return $pins
+}
+
+# FA_GM1 SINKS
+
+# MSL, MSR (28 fingers each) and the bleeders MBL, MBR (8 each) of cells/fa_gm1.spice, all
+# 0.5/3 NB units on VSS, in four rows of 18 fingers. Each drain strip serves two fingers of
+# one device; the rows interleave the devices so that every device's centroid lies at the
+# array's centre. Rows face each other in pairs across one set of metal 3 drain lines, the
+# upper row of a pair shifted by half a pitch so that no two drain strips share an x.
+# Returns the y of the lower pair's drain lines by net, of the bottom and top rails, and the
+# list of rails.
+proc draw_sinks {x y} {
+    origin $x $y
+    set patterns {
+        {D7 FL FR FL FR FL FR FL D8}
+        {D8 FR FL FR FL FR FL FR D7}
+        {D8 FR FL FR FL FR FL FR D7}
+        {D7 FL FR FL FR FL FR FL D8}
+    }
+    set pitch 3.38
+    set pair_height 3.44
+    set lines {D7 0.85 FL 1.43 FR 2.01 D8 2.59}
+    set gate_x -0.45
+
+    set rails {}
+    foreach pair {0 1} {
+        set base [* $pair $pair_height]
+        set pair_lines {}
+        dict for {net line_y} $lines {dict set pair_lines $net [+ $base $line_y]}
+        foreach half {0 1} gate {top bottom} centre {0.85 2.59} shift [list 0 [/ $pitch 2.0]] {
+            set index [+ [* 2 $pair] $half]
+            set nets VSS
+            foreach drain [lindex $patterns $index] {lappend nets $drain VSS}
+            set name SINKS_[+ $index 1]
+            set rail_y [+ $base [* $half $pair_height]]
+            set drawn [row $name sg13_lv_nmos $shift [+ $base $centre] 0.5 3 $nets \
+                gate $gate lines $pair_lines rail [list VSS $rail_y]]
+            dict for {net line} $drawn {dict lappend spans $net {*}[lrange $line 0 1]}
+            set gate_y [gate_y $name $gate]
+            wire m1 $gate_x $gate_y [gate_x $name 0] $gate_y 0.21
+            lappend gates $gate_y
+        }
+        wire m1 $gate_x [lindex $gates end-1] $gate_x [lindex $gates end]
+        if {$pair == 0} {
+            dict lappend spans FL $::track(FL2)
+            dict lappend spans FR $::track(FR2)
+            via $::track(FL2) [dict get $pair_lines FL] 3 4
+            via $::track(FR2) [dict get $pair_lines FR] 3 4
+        }
+        dict for {net places} $spans {
+            set line_y [dict get $pair_lines $net]
+            lappend places $::track($net)
+            wire m3 [min {*}$places] $line_y [max {*}$places] $line_y 0.2
+            via $::track($net) $line_y 3 4
+        }
+        unset spans
+        via $gate_x [/ [+ [lindex $gates end-1] [lindex $gates end]] 2.0] 1 4
+        lappend rails $base
+    }
+    lappend rails [* 2 $pair_height]
+    set width [+ [right SINKS_2] 0.3]
+
+    # TIES
+    foreach rail_y $rails {
+        ptap -0.8 [- $rail_y 0.08] [- $width 0.3] [+ $rail_y 0.08]
+        wire m1 -0.8 $rail_y [- $width 0.3] $rail_y 0.5
+    }
+    wire m4 $gate_x [lindex $gates 0] $gate_x [lindex $gates end]
+
+    set levels [dict merge $lines [dict create bottom 0 top [lindex $rails end]]]
+    set levels [dict map {name level} $levels {absolute_y $level}]
+    dict set levels rails [lmap rail_y $rails {absolute_y $rail_y}]
+    origin 0 0
+    return $levels
+}
+
+# NMOS BAND
+
+# MNR (fa_out's reference sink), MQ and MQR on a lower row, gates up, and ML with M12 and
+# fa_gm2's tail MTQ on an upper row, gates down, between the sinks' top rail (y here) and a
+# rail of its own. M12 is ML's thirteenth finger, at its right end, so the two match and V2
+# stays inside the row. MQ and MQR sit under MTQ, on SQ. Returns the y where each track is
+# reached, and of the top rail.
+proc draw_nmos_band {x y} {
+    origin $x $y
+    set top_rail 8.94
+
+    # LOWER ROW
+    row XMNR sg13_lv_nmos 0 0.975 0.75 3 {R VSS} lines {R 0.975} rail {VSS 0}
+    row XMQ sg13_lv_nmos 44.0 2.6 1 0.5 {A SQ} lines {A 1.6 SQ 2.2}
+    row XMQR sg13_lv_nmos 46.0 2.6 1 0.5 {SQ VDD SQ VDD SQ VDD SQ VDD SQ VDD SQ VDD SQ} \
+        lines {SQ 2.2 VDD 2.8}
+
+    # UPPER ROW
+    set ml_y 6.34
+    set ml_nets VSS
+    for {set i 0} {$i < 6} {incr i} {lappend ml_nets OUT VSS}
+    lappend ml_nets V2
+    row XML sg13_lv_nmos 0 $ml_y 4 2 $ml_nets gate bottom \
+        lines [list OUT [+ $ml_y 1.0] V2 [- $ml_y 1.0]] rail [list VSS $top_rail]
+    set mtq_nets {}
+    for {set i 0} {$i < 5} {incr i} {lappend mtq_nets VSS SQ}
+    set sq_y 7.0
+    row XMTQ sg13_lv_nmos 33.0 [- $top_rail 0.85] 0.5 3 $mtq_nets gate bottom \
+        lines [list SQ $sq_y] rail [list VSS $top_rail]
+
+    # TIES
+    ptap -0.8 [- $top_rail 0.08] 63.9 [+ $top_rail 0.08]
+    wire m1 -0.8 $top_rail 63.9 $top_rail 0.5
+
+    # NB
+    row_gate XMNR left 4
+    set mtq_gate [row_gate XMTQ left 4]
+    wire m3 $::track(NB) $ml_y $mtq_gate $ml_y
+    via $::track(NB) $ml_y 3 4
+    via $mtq_gate $ml_y 3 4
+    wire m4 $mtq_gate $ml_y $mtq_gate [gate_y XMTQ bottom]
+
+    # V1, R AND VDD TO THE RIGHT
+    set v1_y 3.6
+    set mq_gate [row_gate XMQ left]
+    wire m3 $::track(V1) $v1_y $mq_gate $v1_y
+    wire m3 $mq_gate $v1_y $mq_gate [gate_y XMQ top]
+    set mqr_gate [row_gate XMQR right 4]
+    wire m3 [strip XMNR 0] 0.975 $mqr_gate 0.975
+    via $mqr_gate 0.975 3 4
+    wire m4 $mqr_gate 0.975 $mqr_gate [gate_y XMQR top]
+    wire m3 $::track(VDD) 2.8 [strip XMQR 1] 2.8
+    via $::track(VDD) 2.8 3 4
+
+    # SQ AND A
+    wire m3 [strip XMQ 1] 2.2 [strip XMQR 0] 2.2
+    wire m3 [- [strip XMQ 0] 0.4] 1.6 [strip XMQ 0] 1.6
+    set mtq_sq [strip XMTQ 5]
+    via $::track(SQ) 2.2 3 4
+    via $mtq_sq $sq_y 3 4
+    wire m4 $::track(SQ) 2.2 $::track(SQ) $sq_y
+    wire m4 $::track(SQ) $sq_y $mtq_sq $sq_y
+
+    # V2
+    set v2_y [- $ml_y 1.0]
+    set v2_gate [row_gate XML right]
+    wire m3 $v2_gate [gate_y XML bottom] $v2_gate $v2_y
+    wire m3 $::track(V2) $v2_y $v2_gate $v2_y
+    via $::track(V2) $v2_y 3 4
+
+    # OUT
+    set out_y [+ $ml_y 1.0]
+    wire m3 -0.6 $out_y [strip XML 1] $out_y
+    foreach track {OUT OUT2} {via $::track($track) $out_y 3 4}
+
+    foreach {net line_y} [list V1 $v1_y R 0.975 A 1.6] {via $::track($net) $line_y 3 4}
+    set levels [dict create top $top_rail NB $ml_y A 1.6 V1 $v1_y R 0.975 V2 $v2_y \
+        OUT $out_y]
+    set levels [dict map {name level} $levels {absolute_y $level}]
+    dict set levels OUT_X [absolute_x -0.6]
+    origin 0 0
+    return $levels
+}
+
+# PMOS BAND
+
+# An n-well on VDD from a tap rail at y. On the left, fa_out's MP (gates up) faces MPR,
+# fa_gm2's MA and MB (XMAB, one row on A, MA its first finger) and MPF (gates down), above
+# ML. In the middle, M7/M8 in common centroid with their cascodes M7C and M8C above them; on
+# the right, the tail MT in four rows. The well stops above the left rows, and the NMOS
+# cascodes MCL and MCR stand in the substrate there, next to Y and V1.
+# Returns the y where each track is reached, of the rail and of the well's top.
+proc draw_pmos_band {x y} {
+    origin $x $y
+    set well_top 25.5
+    set left_well_top 6.2
+
+    # OUTPUT AND MIRROR ROWS
+    set mp_nets VDD
+    for {set i 0} {$i < 6} {incr i} {lappend mp_nets OUT VDD}
+    row XMP sg13_lv_pmos 0 1.1 1 1 $mp_nets lines {OUT 1.1} rail {VDD 0}
+    set upper_rail 5.44
+    row XMPR sg13_lv_pmos 0 3.34 1 1 {R VDD} gate bottom lines {R 3.34} \
+        rail [list VDD $upper_rail]
+    row XMAB sg13_lv_pmos 3.0 3.34 1 0.5 {A VDD V2 VDD} gate bottom lines {A 3.34 V2 3.34} \
+        rail [list VDD $upper_rail]
+    row XMPF sg13_lv_pmos 7.3 3.84 2 2 {V2 VDD} gate bottom lines {V2 3.34} \
+        rail [list VDD $upper_rail]
+    ntap -0.5 [- $upper_rail 0.08] 11.2 [+ $upper_rail 0.08]
+    wire m1 -0.5 $upper_rail 11.2 $upper_rail 0.5
+    foreach rail_y [list 0 $upper_rail] {via $::track(VDD_LEFT) $rail_y 1 4}
+    wire m4 $::track(VDD_LEFT) 0 $::track(VDD_LEFT) $upper_rail
+
+    # NMOS CASCODES
+    # MCL and MCR keep the schematic's 12 um fingers: FL and FR sit where the NC replica puts
+    # them only at that finger width (narrower fingers set them 20 to 30 mV lower).
+    set cascode_gate_y 8.0
+    set island_y [+ $cascode_gate_y 6.22]
+    row XMCR sg13_lv_nmos 5.5 $island_y 12 2 {FR V1 FR} gate bottom lines {FR 11.0 V1 15.2}
+    row XMCL sg13_lv_nmos 11.46 $island_y 12 2 {FL Y FL} gate bottom lines {FL 11.0 Y 18.0}
+    set nc_x [row_gate XMCL left]
+    row_gate XMCR right
+    wire m3 $nc_x $cascode_gate_y $::track(NC) $cascode_gate_y
+    via $::track(NC) $cascode_gate_y 3 4
+    wire m3 $::track(FR) 11.0 [strip XMCR 0] 11.0
+    wire m3 [strip XMCR 1] 15.2 $::track(V1) 15.2
+    wire m3 [strip XMCL 1] 18.0 $::track(Y) 18.0
+    foreach {net line_y} {FR 11.0 FL 11.0 V1 15.2 Y 18.0} {via $::track($net) $line_y 3 4}
+    set island_tie 21.0
+    ptap -0.5 [- $island_tie 0.08] 18.0 [+ $island_tie 0.08]
+    wire m1 -0.5 $island_tie 18.0 $island_tie 0.5
+
+    # TOP MIRROR AND CASCODES
+    set mirror [draw_pair XM78 [+ $x 22.0] [- $y 0.6] 20 0.35 4]   ;# M7/M8, 20/0.35
+    origin $x $y
+    set cascode_y 17.6
+    row XM7C sg13_lv_pmos 22.5 $cascode_y 6 0.5 {D7 Y D7 Y D7} gate bottom \
+        lines [list D7 [- $cascode_y 1.5] Y [+ $cascode_y 1.5]]
+    row XM8C sg13_lv_pmos 27.22 $cascode_y 6 0.5 {D8 V1 D8 V1 D8} gate bottom \
+        lines [list D8 [- $cascode_y 1.5] V1 [+ $cascode_y 1.5]]
+
+    # TAIL
+    # MT is drawn in the 5 um fingers of fa_bias's drawn PB units: the mirror ratio holds only
+    # between equal fingers, and 20 um fingers here cut the tail current by a quarter.
+    set mt_nets VDD
+    for {set i 0} {$i < 6} {incr i} {lappend mt_nets CS VDD}
+    set mt_rails {0 12.44 24.88}
+    set mt_centres {3.1 9.34 15.54 21.78}
+    foreach name {XMT_1 XMT_2 XMT_3 XMT_4} centre $mt_centres \
+        gate {top bottom top bottom} rail {0 12.44 12.44 24.88} {
+        row $name sg13_lv_pmos 33.5 $centre 5 2 $mt_nets gate $gate \
+            lines [list CS $centre] rail [list VDD $rail]   ;# 240/2 in 48 fingers
+        via $::track(CS) $centre 3 4
+        wire m1 [gate_x $name 0] [gate_y $name $gate] $::track(PB2) [gate_y $name $gate] 0.21
+    }
+    foreach {lower upper} {XMT_1 XMT_2 XMT_3 XMT_4} {
+        set gate_low [gate_y $lower top]
+        set gate_high [gate_y $upper bottom]
+        wire m1 $::track(PB2) $gate_low $::track(PB2) $gate_high
+        via $::track(PB2) [/ [+ $gate_low $gate_high] 2.0] 1 4
+    }
+    set mt_gate [/ [+ [gate_y XMT_3 top] [gate_y XMT_4 bottom]] 2.0]
+
+    # TIES AND WELL
+    ntap -0.5 -0.08 63.4 0.08
+    wire m1 -0.5 0 63.4 0 0.5
+    foreach rail_y [lrange $mt_rails 1 end] {
+        ntap 33.5 [- $rail_y 0.08] 63.0 [+ $rail_y 0.08]
+        wire m1 33.5 $rail_y 63.0 $rail_y 0.5
+        via $::track(VDD) $rail_y 1 4
+    }
+    wire m4 $::track(VDD) 0 $::track(VDD) [lindex $mt_rails end]
+    nwell -0.9 -0.5 63.9 $left_well_top
+    nwell 21.3 -0.5 63.9 $well_top
+
+    # R, A, V2
+    set mpr_gate [row_gate XMPR left]
+    set row_gate_y [gate_y XMPR bottom]
+    wire m3 $mpr_gate $row_gate_y $mpr_gate 3.34
+    wire m3 $mpr_gate 3.34 [strip XMPR 0] 3.34
+    via $::track(R) 3.34 3 4
+    set ab_gate [row_gate XMAB left 4]
+    wire m3 $ab_gate $row_gate_y $ab_gate 3.34
+    wire m3 $ab_gate 3.34 [strip XMAB 0] 3.34
+    wire m3 [strip XMAB 2] 3.34 $::track(V2) 3.34
+    via $::track(V2) 3.34 3 4
+
+    # PB
+    set mpf_gate [row_gate XMPF right]
+    wire m3 $mpf_gate $row_gate_y $::track(PB) $row_gate_y
+    via $::track(PB) $row_gate_y 3 4
+
+    # OUT AND V1
+    foreach track {OUT OUT2} {via $::track($track) 1.1 3 4}
+    set mp_gate [row_gate XMP right]
+    wire m3 $mp_gate [gate_y XMP top] $::track(V1) [gate_y XMP top]
+    via $::track(V1) [gate_y XMP top] 3 4
+    wire m3 $::track(V1) [+ $cascode_y 1.5] [strip XM8C 1] [+ $cascode_y 1.5]
+    via $::track(V1) [+ $cascode_y 1.5] 3 4
+
+    # Y, D7, D8, PC
+    lassign [dict get $mirror b_gate] layer b_gate_x b_gate_y
+    set b_gate_y [local_y $b_gate_y]
+    wire m3 $::track(Y) $b_gate_y [local_x $b_gate_x] $b_gate_y
+    via $::track(Y) $b_gate_y 3 4
+    wire m3 $::track(Y) [+ $cascode_y 1.5] [strip XM7C 1] [+ $cascode_y 1.5]
+    via $::track(Y) [+ $cascode_y 1.5] 3 4
+    foreach net {D7 D8} {via $::track($net) [- $cascode_y 1.5] 3 4}
+    set cascode_gate [row_gate XM7C right]
+    row_gate XM8C left
+    set pc_y [gate_y XM7C bottom]
+    wire m3 $cascode_gate $pc_y $::track(PC) $pc_y
+    via $::track(PC) $pc_y 3 4
+
+    set levels [dict create rail 0 well_top $well_top island_tie $island_tie PB $row_gate_y \
+        A $row_gate_y R 3.34 V2 3.34 OUT 1.1 CS [lindex $mt_centres end] \
+        D7 [- $cascode_y 1.5] D8 [- $cascode_y 1.5] V1 [+ $cascode_y 1.5] PC $pc_y \
+        MT_GATE $mt_gate NC $cascode_gate_y FL 11.0 FR 11.0 Y $b_gate_y]
+    set levels [dict map {name level} $levels {absolute_y $level}]
+    dict set levels X [lindex [dict get $mirror a_gate_low] 2]
+    origin 0 0
+    return $levels
+}
+
+# ECMC RESISTOR
+
+# Rb of cells/fa_gm1.spice: five bars joined in metal 1, drawn from the lower-left corner at
+# x y. Y enters at the lowest bar's left end, straight above its track, and X leaves at the
+# top bar's right end on a metal 3 line to its track and to Cb. A substrate tie runs above.
+proc draw_rb {x y} {
+    origin $x $y
+    resistor XRB 0 0 0.5 39 5                 ;# w=0.5u l=39u b=4
+    foreach {i side} {3 right 2 left 1 right 0 left} {
+        lassign [bar_end XRB $i $side] x1 y1
+        lassign [bar_end XRB [+ $i 1] $side] x2 y2
+        wire m1 $x1 $y1 $x2 $y2 0.2
+    }
+    lassign [bar_end XRB 4 left] y_x y_y
+    via $y_x $y_y 1 4
+    lassign [bar_end XRB 0 right] x_x x_y
+    via $x_x $x_y 1 3
+    set tie_y [+ [top XRB] 0.6]
+    ptap 0 [- $tie_y 0.08] [right XRB] [+ $tie_y 0.08]
+    wire m1 0 $tie_y [right XRB] $tie_y 0.5
+    set result [dict create y [list [+ $x $y_x] [+ $y $y_y]] x [list [+ $x $x_x] [+ $y $x_y]] \
+        tie [+ $y $tie_y]]
+    origin 0 0
+    return $result
 }
 
 # CELL WRITING
@@ -634,8 +1070,107 @@ proc write_cell {name} {
 if {![info exists flaramp_procedures_only]} {
     if {[catch {
         start_cell flaramp
+
+        # BLOCKS
         set bias [draw_bias 0 0]
-        label_ports $bias {VDD VSS}
+        # the input pair takes the free corner of fa_bias, under the sinks
+        set pair [draw_pair XMI 45.5 8.2 72 1 8]      ;# MI1/MI2, 72/1, 8 fingers each
+        set sinks [draw_sinks $band_x 33.5]
+        set nmos [draw_nmos_band $band_x [dict get $sinks top]]
+        set pmos [draw_pmos_band $band_x [+ [dict get $nmos top] 1.6]]
+        set rb [draw_rb [- [track_x Y] 0.15] [+ [dict get $pmos well_top] 0.8]]
+
+        # BIAS NETS
+        # The bias columns of fa_bias carry on up at their own x; NB jogs below the sinks to
+        # the sinks' gate track and PB jogs above the NMOS band to MT's gate.
+        foreach net {NB NC PB PC} {
+            lassign [dict get $bias $net] layer x($net) top($net)
+        }
+        set nb_jog [- [dict get $sinks bottom] 1.0]
+        wire m4 $x(NB) $top(NB) $x(NB) $nb_jog
+        wire m3 [track_x NB] $nb_jog $x(NB) $nb_jog
+        via [track_x NB] $nb_jog 3 4
+        via $x(NB) $nb_jog 3 4
+        column NB $nb_jog [dict get $nmos NB]
+        column NC $top(NC) [dict get $pmos NC]
+        column PC $top(PC) [dict get $pmos PC]
+        column PB $top(PB) [dict get $pmos PB]
+        set pb_jog [+ [dict get $nmos top] 0.38]
+        jog PB PB2 $pb_jog
+        column PB2 $pb_jog [dict get $pmos MT_GATE]
+
+        # SIGNAL TRACKS
+        set pair_top [lindex [dict get $pair source] 2]
+        column CS $pair_top [dict get $pmos CS]
+        column FL2 [lindex [dict get $pair a_drain] 2] [dict get $sinks FL]
+        column FR2 [lindex [dict get $pair b_drain] 2] [dict get $sinks FR]
+        column FL [dict get $sinks FL] [dict get $pmos FL]
+        column FR [dict get $sinks FR] [dict get $pmos FR]
+        column D7 [dict get $sinks D7] [dict get $pmos D7]
+        column D8 [dict get $sinks D8] [dict get $pmos D8]
+        column Y [dict get $pmos Y] [lindex [dict get $rb y] 1]
+        column V1 [dict get $nmos V1] [dict get $pmos V1]
+        column X [dict get $pmos X] [lindex [dict get $rb x] 1]
+        column OUT [dict get $nmos OUT] [dict get $pmos OUT]
+        column OUT2 [dict get $nmos OUT] [dict get $pmos OUT]
+        column V2 [dict get $nmos V2] [dict get $pmos V2]
+        column R [dict get $nmos R] [dict get $pmos R]
+        set a_jog [+ [dict get $nmos top] 0.98]
+        column A [dict get $nmos A] $a_jog
+        jog A A2 $a_jog
+        column A2 $a_jog [dict get $pmos A]
+
+        # SUPPLIES
+        lassign [dict get $bias VDD] layer vdd_x vdd_y
+        via [track_x VDD] $vdd_y 1 4
+        via [track_x VDD] [dict get $pmos rail] 1 4
+        column VDD $vdd_y [dict get $pmos rail]
+        lassign [dict get $bias VSS] layer vss_x vss_low
+        lassign [dict get $bias VSS_HIGH] layer vss_x vss_high
+        set rails [list $vss_low $vss_high {*}[dict get $sinks rails] [dict get $nmos top] \
+            [dict get $rb tie]]
+        foreach rail_y $rails {via [track_x VSS] $rail_y 1 4}
+        column VSS $vss_high [dict get $rb tie]
+        set tie_y [dict get $rb tie]
+        set island_x [- [track_x VDD_LEFT] 0.1]
+        ptap $island_x [- $tie_y 0.08] [+ [track_x Y] 0.2] [+ $tie_y 0.08]
+        wire m1 $island_x $tie_y [+ [track_x Y] 0.2] $tie_y 0.5
+        wire m1 $island_x [dict get $pmos island_tie] $island_x $tie_y 0.5
+
+        # CAPACITORS
+        # Cp1 lies over the sinks and the NMOS band, its bottom plate (V1) reached from the V1
+        # track and its top plates (VDD) joined in TopMetal1 and taken down to fa_bias's VDD
+        # rail at the left. Cb lies over the PMOS band and Rb; X rises to its top plates in
+        # the gap between them, and their bottom plates (OUTC) are joined in metal 5.
+        set cp1_y 28.9
+        set cb_y [- [dict get $rb tie] 23.35]
+        capacitor XCP1A 7.2 $cp1_y 26.9 26.9   ;# w=26.9u l=26.9u
+        capacitor XCP1B 35.9 $cp1_y 26.9 26.9  ;# w=26.9u l=26.9u
+        capacitor XCB1 14.0 $cb_y 22.4 22.4    ;# w=22.4u l=22.4u
+        capacitor XCB2 40.6 $cb_y 22.4 22.4    ;# w=22.4u l=22.4u
+        rect m5 [right XCP1A] [bottom XCP1A] [left XCP1B] [top XCP1A]
+        wire m6 [- [right XCP1A] 1.0] [centre XCP1A] [+ [left XCP1B] 1.0] [centre XCP1A] 1.64
+        via [track_x V1] [+ [dict get $nmos V1] 4.0] 4 5
+        set vdd_cap_x 5.0
+        via $vdd_cap_x $vdd_y 1 6
+        wire m6 $vdd_cap_x $vdd_y [+ [left XCP1A] 1.8] $vdd_y 1.64
+
+        lassign [dict get $rb x] rb_x x_y
+        set x_cap [/ [+ [right XCB1] [left XCB2]] 2.0]
+        wire m3 [track_x X] $x_y $rb_x $x_y
+        via [track_x X] $x_y 3 4
+        set bridge_y [- [top XCB1] 1.62]
+        wire m3 $x_cap $x_y $x_cap $bridge_y
+        via $x_cap $bridge_y 3 6
+        wire m6 [- [right XCB1] 1.0] $bridge_y [+ [left XCB2] 1.0] $bridge_y 1.64
+        wire m5 [right XCB1] [+ $cb_y 1.0] [left XCB2] [+ $cb_y 1.0] 1.0
+
+        # PORTS
+        set ports [dict create VDD [dict get $bias VDD] VSS [dict get $bias VSS] \
+            INP [dict get $pair b_gate] INN [dict get $pair a_gate] \
+            OUT [list m3 [dict get $nmos OUT_X] [dict get $nmos OUT]] \
+            OUTC [list m5 [- [right XCB2] 0.7] [+ $cb_y 1.0]]]
+        label_ports $ports {VDD VSS INP INN OUT OUTC}
         write_cell flaramp
     } message]} {
         puts stderr "flaramp.tcl: $message"
