@@ -6,7 +6,7 @@
 SIGNOFF ?= signoff
 CONFIG  := signoff/flaramp.toml
 
-.PHONY: tools main test unit lock layout clean
+.PHONY: tools main test unit lock layout rules layout-png clean
 
 # Checks that the tools and the kit that the benches need are there; fails if one is missing.
 tools:
@@ -49,6 +49,14 @@ layout:
 	  </dev/null >flaramp.magic.log 2>&1 || { tail -5 flaramp.magic.log; exit 1; }
 	test -s build/flaramp.gds -a -s build/flaramp.mag
 	$(PYTHON) layout/extblock.py build/flaramp.gds
+
+# The project's own check of the drawn core: LU.b and the space beside wide metal lines.
+rules: layout
+	$(PYTHON) layout/rules.py build/flaramp.gds
+
+# The layout plot of the documents, doc/plots/layout.png, drawn by KLayout from the GDS.
+layout-png: layout
+	klayout -zz -r layout/plot_layout.py -rd gds=build/flaramp.gds -rd png=doc/plots/layout.png
 
 clean:
 	rm -rf build
