@@ -61,3 +61,15 @@ copies of the cells during design (not kept in the repository); the others name 
     the ramp 0.353 mV. At 0.1 nF (printed row) the local loop is unstable.
 12. **Supply 52 uA against the 45 uA target** (within the 80 uA limit): M7/M8 at 12.8 uA for the
     multiplier's speed, and the bleeders.
+
+## Drawn core
+
+13. **The first extracted core lost a fifth of its loop bandwidth** (UGF at 1 nF 0.455, 0.370
+    and 0.555 MHz at tt, ss_cold and ff_hot, against 0.581, 0.491 and 0.690 MHz on the
+    schematic; signoff run of the core with copies of the cells without their CW lines). MT was
+    drawn in twelve 20 um fingers, while fa_bias draws its PB units in 5 um fingers, and at
+    l = 2u this kit's PMOS gives less current per width in the wider finger: the tail fell from
+    12.0 to 9.2 uA (scratch, the schematic with MT at ng = 12). MCL and MCR in 4 um fingers also
+    set FL and FR 20 to 30 mV lower than the NC replica intends. Fix: MT in 48 fingers of 5 um,
+    as the drawn PB units, and MCL and MCR in the schematic's 12 um fingers; the extracted core
+    now gives 0.574, 0.485 and 0.681 MHz.
