@@ -905,9 +905,9 @@ proc draw_pmos_band {x y} {
     # MCL and MCR keep the schematic's 12 um fingers: FL and FR sit where the NC replica puts
     # them only at that finger width (narrower fingers set them 20 to 30 mV lower).
     set cascode_gate_y 8.0
-    set island_y [+ $cascode_gate_y 6.22]
-    row XMCR sg13_lv_nmos 5.5 $island_y 12 2 {FR V1 FR} gate bottom lines {FR 11.0 V1 15.2}
-    row XMCL sg13_lv_nmos 11.46 $island_y 12 2 {FL Y FL} gate bottom lines {FL 11.0 Y 18.0}
+    set nmos_cascode_y [+ $cascode_gate_y 6.22]
+    row XMCR sg13_lv_nmos 5.5 $nmos_cascode_y 12 2 {FR V1 FR} gate bottom lines {FR 11.0 V1 15.2}
+    row XMCL sg13_lv_nmos 11.46 $nmos_cascode_y 12 2 {FL Y FL} gate bottom lines {FL 11.0 Y 18.0}
     set nc_x [row_gate XMCL left]
     row_gate XMCR right
     wire m3 $nc_x $cascode_gate_y $::track(NC) $cascode_gate_y
@@ -916,18 +916,18 @@ proc draw_pmos_band {x y} {
     wire m3 [strip XMCR 1] 15.2 $::track(V1) 15.2
     wire m3 [strip XMCL 1] 18.0 $::track(Y) 18.0
     foreach {net line_y} {FR 11.0 FL 11.0 V1 15.2 Y 18.0} {via $::track($net) $line_y 3 4}
-    set island_tie 21.0
-    ptap -0.5 [- $island_tie 0.08] 18.0 [+ $island_tie 0.08]
-    wire m1 -0.5 $island_tie 18.0 $island_tie 0.5
+    set cascode_tie 21.0
+    ptap -0.5 [- $cascode_tie 0.08] 18.0 [+ $cascode_tie 0.08]
+    wire m1 -0.5 $cascode_tie 18.0 $cascode_tie 0.5
 
     # TOP MIRROR AND CASCODES
     set mirror [draw_pair XM78 [+ $x 22.0] [- $y 0.6] 20 0.35 4]   ;# M7/M8, 20/0.35
     origin $x $y
-    set cascode_y 17.6
-    row XM7C sg13_lv_pmos 22.5 $cascode_y 6 0.5 {D7 Y D7 Y D7} gate bottom \
-        lines [list D7 [- $cascode_y 1.5] Y [+ $cascode_y 1.5]]
-    row XM8C sg13_lv_pmos 27.22 $cascode_y 6 0.5 {D8 V1 D8 V1 D8} gate bottom \
-        lines [list D8 [- $cascode_y 1.5] V1 [+ $cascode_y 1.5]]
+    set pmos_cascode_y 17.6
+    row XM7C sg13_lv_pmos 22.5 $pmos_cascode_y 6 0.5 {D7 Y D7 Y D7} gate bottom \
+        lines [list D7 [- $pmos_cascode_y 1.5] Y [+ $pmos_cascode_y 1.5]]
+    row XM8C sg13_lv_pmos 27.22 $pmos_cascode_y 6 0.5 {D8 V1 D8 V1 D8} gate bottom \
+        lines [list D8 [- $pmos_cascode_y 1.5] V1 [+ $pmos_cascode_y 1.5]]
 
     # TAIL
     # MT is drawn in the 5 um fingers of fa_bias's drawn PB units: the mirror ratio holds only
@@ -985,26 +985,26 @@ proc draw_pmos_band {x y} {
     set mp_gate [row_gate XMP right]
     wire m3 $mp_gate [gate_y XMP top] $::track(V1) [gate_y XMP top]
     via $::track(V1) [gate_y XMP top] 3 4
-    wire m3 $::track(V1) [+ $cascode_y 1.5] [strip XM8C 1] [+ $cascode_y 1.5]
-    via $::track(V1) [+ $cascode_y 1.5] 3 4
+    wire m3 $::track(V1) [+ $pmos_cascode_y 1.5] [strip XM8C 1] [+ $pmos_cascode_y 1.5]
+    via $::track(V1) [+ $pmos_cascode_y 1.5] 3 4
 
     # Y, D7, D8, PC
     lassign [dict get $mirror b_gate] layer b_gate_x b_gate_y
     set b_gate_y [local_y $b_gate_y]
     wire m3 $::track(Y) $b_gate_y [local_x $b_gate_x] $b_gate_y
     via $::track(Y) $b_gate_y 3 4
-    wire m3 $::track(Y) [+ $cascode_y 1.5] [strip XM7C 1] [+ $cascode_y 1.5]
-    via $::track(Y) [+ $cascode_y 1.5] 3 4
-    foreach net {D7 D8} {via $::track($net) [- $cascode_y 1.5] 3 4}
+    wire m3 $::track(Y) [+ $pmos_cascode_y 1.5] [strip XM7C 1] [+ $pmos_cascode_y 1.5]
+    via $::track(Y) [+ $pmos_cascode_y 1.5] 3 4
+    foreach net {D7 D8} {via $::track($net) [- $pmos_cascode_y 1.5] 3 4}
     set cascode_gate [row_gate XM7C right]
     row_gate XM8C left
     set pc_y [gate_y XM7C bottom]
     wire m3 $cascode_gate $pc_y $::track(PC) $pc_y
     via $::track(PC) $pc_y 3 4
 
-    set levels [dict create rail 0 well_top $well_top island_tie $island_tie PB $row_gate_y \
+    set levels [dict create rail 0 well_top $well_top cascode_tie $cascode_tie PB $row_gate_y \
         A $row_gate_y R 3.34 V2 3.34 OUT 1.1 CS [lindex $mt_centres end] \
-        D7 [- $cascode_y 1.5] D8 [- $cascode_y 1.5] V1 [+ $cascode_y 1.5] PC $pc_y \
+        D7 [- $pmos_cascode_y 1.5] D8 [- $pmos_cascode_y 1.5] V1 [+ $pmos_cascode_y 1.5] PC $pc_y \
         MT_GATE $mt_gate NC $cascode_gate_y FL 11.0 FR 11.0 Y $b_gate_y]
     set levels [dict map {name level} $levels {absolute_y $level}]
     dict set levels X [lindex [dict get $mirror a_gate_low] 2]
@@ -1131,11 +1131,13 @@ if {![info exists flaramp_procedures_only]} {
             [dict get $rb tie]]
         foreach rail_y $rails {via [track_x VSS] $rail_y 1 4}
         column VSS $vss_high [dict get $rb tie]
+
+        # the tie above MCL and MCR reaches VSS through Rb's tie
         set tie_y [dict get $rb tie]
-        set island_x [- [track_x VDD_LEFT] 0.1]
-        ptap $island_x [- $tie_y 0.08] [+ [track_x Y] 0.2] [+ $tie_y 0.08]
-        wire m1 $island_x $tie_y [+ [track_x Y] 0.2] $tie_y 0.5
-        wire m1 $island_x [dict get $pmos island_tie] $island_x $tie_y 0.5
+        set tie_x [- [track_x VDD_LEFT] 0.1]
+        ptap $tie_x [- $tie_y 0.08] [+ [track_x Y] 0.2] [+ $tie_y 0.08]
+        wire m1 $tie_x $tie_y [+ [track_x Y] 0.2] $tie_y 0.5
+        wire m1 $tie_x [dict get $pmos cascode_tie] $tie_x $tie_y 0.5
 
         # CAPACITORS
         # Cp1 lies over the sinks and the NMOS band, its bottom plate (V1) reached from the V1
