@@ -1168,8 +1168,16 @@ if {![info exists flaramp_procedures_only]} {
         wire m5 [right XCB1] [+ $cb_y 1.0] [left XCB2] [+ $cb_y 1.0] 1.0
 
         # PORTS
+        # INN leaves the input pair's gate column below the pair, on metal 3 to the right edge
+        # beside INP.
+        lassign [dict get $pair a_gate_low] layer inn_x inn_y
+        set inn_edge [lindex [dict get $pair b_gate] 1]
+        set inn_port_y [- $inn_y 2.0]
+        wire m4 $inn_x $inn_y $inn_x $inn_port_y
+        via $inn_x $inn_port_y 3 4
+        wire m3 $inn_x $inn_port_y $inn_edge $inn_port_y
         set ports [dict create VDD [dict get $bias VDD] VSS [dict get $bias VSS] \
-            INP [dict get $pair b_gate] INN [dict get $pair a_gate] \
+            INP [dict get $pair b_gate] INN [list m3 $inn_edge $inn_port_y] \
             OUT [list m3 [dict get $nmos OUT_X] [dict get $nmos OUT]] \
             OUTC [list m5 [- [right XCB2] 0.7] [+ $cb_y 1.0]]]
         label_ports $ports {VDD VSS INP INN OUT OUTC}
