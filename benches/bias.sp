@@ -51,7 +51,7 @@ VSMN2 sng2 gmn2 0
 
 * MP3, the core's mirror into NG, and MS3, the injector
 ENG3 sng3 0 xdut.xbias.ng 0 1
-XSMP3 dmp3 spb svdd svdd sg13_lv_pmos w=10u l=2u ng=1
+XSMP3 dmp3 spb svdd svdd sg13_lv_pmos w=10u l=2u ng=2
 VSMP3 dmp3 sng3 0
 ES3 ss3 0 xdut.xbias.s 0 1
 ENG4 sng4 0 xdut.xbias.ng 0 1
@@ -60,16 +60,16 @@ VSMS3 dms3 sng4 0
 
 * MP4 (I0), MS1, MP5, MP6 and MP7A, the rest of fa_bias's supply current
 EPB4 spb4 0 xdut.pb 0 1
-XSMP4 dmp4 spb svdd svdd sg13_lv_pmos w=10u l=2u ng=1
+XSMP4 dmp4 spb svdd svdd sg13_lv_pmos w=10u l=2u ng=2
 VSMP4 dmp4 spb4 0
 ES1 ss1 0 xdut.xbias.s 0 1
-XSMS1 dms1 spb svdd svdd sg13_lv_pmos w=10u l=2u ng=1
+XSMS1 dms1 spb svdd svdd sg13_lv_pmos w=10u l=2u ng=2
 VSMS1 dms1 ss1 0
 ENB snb 0 xdut.nb 0 1
-XSMP5 dmp5 spb svdd svdd sg13_lv_pmos w=10u l=2u ng=1
+XSMP5 dmp5 spb svdd svdd sg13_lv_pmos w=10u l=2u ng=2
 VSMP5 dmp5 snb 0
 ENC snc 0 xdut.nc 0 1
-XSMP6 dmp6 spb svdd svdd sg13_lv_pmos w=10u l=2u ng=1
+XSMP6 dmp6 spb svdd svdd sg13_lv_pmos w=10u l=2u ng=2
 VSMP6 dmp6 snc 0
 EPC spc 0 xdut.pc 0 1
 EPCM spcm 0 xdut.xbias.pcm 0 1

@@ -11,6 +11,9 @@ flaramp gm2dc: the second stage's sign, dI(ML)/dV1 (design review R1)
 * a dead bias would leave ML at zero and the slope at zero, a failing figure).
 * OUT is held by sources, so no line is loaded: {rline} is declared (0) and unused here.
 .param vdd=1.2 vout=0.3 rline=0
+.include ../cells/fa_bias.spice
+.include ../cells/fa_gm2.spice
+.include ../cells/fa_out.spice
 VDD vdd 0 {vdd}
 VSS vss 0 0
 VV1 v1 0 {vdd-0.37}

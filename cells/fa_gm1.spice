@@ -1,10 +1,10 @@
 .subckt fa_gm1 VDD VSS INP INN V1 OUT NB NC PB PC
 * TAIL AND INPUT PAIR
 * 24 PB units, 12 uA: Gm1 about 0.15 mS sets GBW with Cm
-XMT CS PB VDD VDD sg13_lv_pmos w=240u l=2u ng=24
+XMT CS PB VDD VDD sg13_lv_pmos w=240u l=2u ng=48
 * weak inversion at 6 uA a side, own well on CS; 72 um2 a device for offset
-XMI1 FL INN CS CS sg13_lv_pmos w=72u l=1u ng=12
-XMI2 FR INP CS CS sg13_lv_pmos w=72u l=1u ng=12
+XMI1 FL INN CS CS sg13_lv_pmos w=72u l=1u ng=8
+XMI2 FR INP CS CS sg13_lv_pmos w=72u l=1u ng=8
 * SINKS AND NMOS CASCODES
 * 28 NB units, 14 uA: the cascode's 8 uA plus half the tail; 42 um2 at gm/I near 12
 XMSL FL NB VSS VSS sg13_lv_nmos w=14u l=3u ng=28
@@ -31,9 +31,4 @@ XCB2 X OUT cap_cmim w=22.4u l=22.4u
 * Cp1 2.2 pF sets the local loop's crossing, about 5.6 MHz at 0.15 nF
 XCP1A VDD V1 cap_cmim w=26.9u l=26.9u
 XCP1B VDD V1 cap_cmim w=26.9u l=26.9u
-* ESTIMATED WIRE LOADS
-CWX X VSS 5f
-CWY Y VSS 5f
-CWV1 V1 VSS 5f
-CWCS CS VSS 5f
 .ends fa_gm1

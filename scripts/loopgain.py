@@ -88,9 +88,9 @@ Figures:
   its rise once more. That bound is a GM candidate too, so gm_db is printed
   even when the phase never reaches -180 in the sweep (with a note). A larger rise, or a
   level too close to 1, leaves both margins undecided, unless the rise is a feedthrough far
-  below 1: at most 40 dB a decade (STEEP_DB) and, carried on at its own rate for two more
-  decades (BEYOND_DECADES, past the MOS devices' transit frequency), still 40 dB (FAR_DB)
-  below 1; the bound is then that extrapolated attenuation. Otherwise the script fails
+  below 1: at most 40 dB a decade (STEEP_DB) and, carried on at its own rate for one more
+  decade (BEYOND_DECADES, to 100 GHz, about the MOS devices' transit frequency, above which no
+  path through them has gain), still 20 dB (FAR_DB) below 1; the bound is then that extrapolated attenuation. Otherwise the script fails
   (extend the sweep).
   The decks therefore sweep to 10 GHz, where only that feedthrough is left. Below -200 dB
   (FLOOR_DB) |T| is the rounding of the file's 12 digits and counts as -200 dB.
@@ -106,8 +106,8 @@ from sigtools import crossings
 
 LEVEL_DB = 1.0  # |T| counts as level at the top within this over the last decade
 FLOOR_DB = -200.0  # below this, |T| is the rounding of the data file's 12 digits
-BEYOND_DECADES = 2.0  # a steep rise at the top is carried on this far (10 GHz to 1 THz)
-FAR_DB = 40.0  # ... and must stay this far below 1 there
+BEYOND_DECADES = 1.0  # a steep rise at the top is carried on this far (10 to 100 GHz)
+FAR_DB = 20.0  # ... and must stay this far below 1 there
 STEEP_DB = 40.0  # a feedthrough of one or two capacitors rises at most this much a decade
 
 VECTORS = ("tian_vx1", "tian_va1", "tian_i1", "tian_vx2", "tian_va2", "tian_i2")

@@ -378,7 +378,7 @@ class SyntheticTest(unittest.TestCase):
 
     def test_top_undecided_fails(self):
         with self.subTest("rising 3 dB, no phase crossing"):
-            self.run_fails(*synthetic([(-1, 60), (8, -40), (9, -37)], [(-1, 0), (9, -170)]),
+            self.run_fails(*synthetic([(-1, 60), (8, -22), (9, -19)], [(-1, 0), (9, -170)]),
                            "rises 3.000 dB")
         with self.subTest("rising 3 dB past an in-sweep phase crossing"):
             self.run_fails(*synthetic([(-1, 40), (3.0, -20), (4.0, -25), (8, -15), (9, -12)],
@@ -391,21 +391,21 @@ class SyntheticTest(unittest.TestCase):
                            "rises 50.000 dB")
 
     def test_steep_feedthrough_far_below_one(self):
-        # 10 dB a decade up to -100 dB at the top: carried on two decades, 80 dB of attenuation
+        # 10 dB a decade up to -100 dB at the top: carried on a decade, 90 dB of attenuation
         got, out = self.run_ok(*synthetic([(-1, 60), (8, -110), (9, -100)],
                                           [(-1, 0), (9, -170)]))
-        self.assertAlmostEqual(got["gm_db"], 80, delta=1e-3)
+        self.assertAlmostEqual(got["gm_db"], 90, delta=1e-3)
         self.assertIn("far below 1", out)
         with self.subTest("an in-sweep GM below the bound"):
             got, out = self.run_ok(*synthetic([(-1, 40), (3.0, -20), (4.0, -25), (8, -84),
                                                (9, -74)], self.PHASE_GM))
             self.assertAlmostEqual(got["gm_db"], 20.25, delta=1e-3)
-            self.assertIn("attenuation stays over 54.000 dB", out)
+            self.assertIn("attenuation stays over 64.000 dB", out)
         with self.subTest("too steep"):
             self.run_fails(*synthetic([(-1, 60), (8, -150), (9, -105)], [(-1, 0), (9, -170)]),
                            "rises 45.000 dB")
         with self.subTest("carried on, too close to 1"):
-            self.run_fails(*synthetic([(-1, 60), (8, -70), (9, -55)], [(-1, 0), (9, -170)]),
+            self.run_fails(*synthetic([(-1, 60), (8, -45), (9, -30)], [(-1, 0), (9, -170)]),
                            "rises 15.000 dB")
 
     def test_rounding_floor_is_no_rise(self):
@@ -420,7 +420,7 @@ class SyntheticTest(unittest.TestCase):
         with self.subTest("below 1 at the start"):
             self.run_fails(*synthetic([(-1, -3), (9, -70)], [(-1, 0), (9, -90)]), "below 1")
         with self.subTest("rising at the top, no crossing"):
-            self.run_fails(*synthetic([(-1, 60), (8, -80), (9, -60)],
+            self.run_fails(*synthetic([(-1, 60), (8, -40), (9, -20)],
                                       [(-1, 0), (9, -170)]), "rises .* in the sweep's last decade")
         with self.subTest("positive feedback"):
             self.run_fails(falling[0], [-t for t in falling[1]], "positive feedback")
@@ -540,7 +540,7 @@ class BandpassTest(SyntheticTest):
                           "not within")
         self.run_bp_fails(*synthetic([(-1, -40), (9, 10)], [(-1, 90), (9, -90)]),
                           "top of the sweep")
-        self.run_bp_fails(*synthetic([(-1, -40), (6, 10), (8, -60), (9, -50)],
+        self.run_bp_fails(*synthetic([(-1, -40), (6, 10), (8, -35), (9, -25)],
                                      [(-1, 90), (9, -170)]), "rises 10.000 dB")
 
 
