@@ -6,7 +6,7 @@
 SIGNOFF ?= signoff
 CONFIG  := signoff/flaramp.toml
 
-.PHONY: tools main test unit lock layout rules layout-png clean
+.PHONY: tools main test unit lock layout rules layout-png crossings clean
 
 # Checks that the tools and the kit that the benches need are there; fails if one is missing.
 tools:
@@ -14,14 +14,18 @@ tools:
 	@command -v $(SIGNOFF) >/dev/null || { echo "missing: signoff"; exit 1; }
 	@command -v python3 >/dev/null || { echo "missing: python3"; exit 1; }
 	@command -v patch >/dev/null || { echo "missing: patch"; exit 1; }
+	@command -v magic >/dev/null || { echo "missing: magic"; exit 1; }
+	@command -v klayout >/dev/null || { echo "missing: klayout"; exit 1; }
+	@python3 -c "import klayout.db" || { echo "missing: the klayout module for python3"; exit 1; }
 	@test -n "$$PDK_ROOT" -a -d "$$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models" || \
 	  { echo "missing: the IHP SG13G2 kit under PDK_ROOT"; exit 1; }
 	@$(SIGNOFF) validate $(CONFIG)
-	@echo "tools: ngspice, signoff, python3, patch and the kit are present"
+	@$(SIGNOFF) validate signoff/flaramp_core.toml
+	@echo "tools: ngspice, signoff, python3, patch, magic, klayout and the kit are present"
 
-# The main job: the whole IP at typical, from power-up: the 10-bit ramp into 1 nF and the loop
-# at 0.15, 1 and 1.5 nF, with their figures printed.
-main:
+# The main job: the drawn core, extracted, at typical, from power-up: the 10-bit ramp into 1 nF
+# and the loop at 0.15, 1 and 1.5 nF, with their figures printed.
+main: layout
 	$(SIGNOFF) sim $(CONFIG) ramp --corner tt
 	$(SIGNOFF) sim $(CONFIG) loop --corner tt --at vout=0.3 --at cload=150p,1n,1.5n
 
@@ -57,6 +61,10 @@ rules: layout
 # The layout plot of the documents, doc/plots/layout.png, drawn by KLayout from the GDS.
 layout-png: layout
 	klayout -zz -r layout/plot_layout.py -rd gds=build/flaramp.gds -rd png=doc/plots/layout.png
+
+# The crossings of the ranges, run once outside CI; doc/crossings.md records their figures.
+crossings: layout
+	bash crossings/run.sh
 
 clean:
 	rm -rf build

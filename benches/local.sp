@@ -32,14 +32,14 @@ set wr_singlescale
 set wr_vecnames
 set numdgt=12
 save v(out) v(cbo) i(vtian)
-tran 2n 80u 0 2n
-meas tran out_pp pp v(out) from=70u to=80u
-meas tran out_end find v(out) at=80u
+tran 2n 40u 0 2n
+meas tran out_pp pp v(out) from=30u to=40u
+meas tran out_end find v(out) at=40u
 set out_end_v = "$&out_end"
 set out_pp_v = "$&out_pp"
 
 alter @vdd[pwl] = [ 0 $&vdd_cs 1 $&vdd_cs ]
-optran 0 0 0 20n 80u 10u
+optran 0 0 0 20n 40u 10u
 op
 let op_gap = abs(v(out) - $out_end_v)
 echo "# operating point: v(out) = $&v(out) V; power-up end $out_end_v V"

@@ -1,0 +1,162 @@
+Design review table
+===================
+
+The design review of the plan found R1-R10, and the review of the first cut found R11-R23 (the
+project's design review document, sections "Design review of the flaramp plan" and "Review of
+the first cut"). Each finding is listed with the case that failed, its severity, the fix in
+this design, and the row or run that shows it. Rows starting with ``own_`` are the project's
+own rows in signoff/flaramp.toml; the others are the locked rows. States are those of the
+signoff run named in the README's results table, on the extracted netlist of the drawn core
+unless a row says otherwise.
+
+Severity: *high* breaks a locked row at some corner, *medium* breaks a design target or a row
+the specification does not lock, *low* is a matter of method or style.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 22 7 30 22 14
+
+   * - #
+     - failing case
+     - severity
+     - fix, or reason for none
+     - shown by
+     - state
+   * - R1
+     - inverting second stage: V1 to OUT cancels, every corner
+     - high
+     - one inversion between V1 and ML: MQ's current, mirrored into M12, raises V2 as V1 rises
+     - ``own_r1_diml_dv1`` (bench gm2dc, every corner)
+     - met, 154 to 210 uS
+   * - R2
+     - ramp start transient at a low UGF, 1 nF
+     - high
+     - GBW about 0.78 MHz; the class-AB output keeps GmT while OUT sources the ramp
+     - ``ramp_tt``, ``ramp``, ``ugf``
+     - met, 0.159 mV worst; UGF 0.485 MHz worst
+   * - R3
+     - local loop past the multiplier's poles at 0.15 nF
+     - high
+     - Cp1 sets the crossing from the local loop's own margin at ss_cold and ff_hot
+     - ``own_r3_local_pm`` (probe between OUT and OUTC), ``pm``, ``gm_150p``
+     - met, 62 degrees worst
+   * - R4
+     - a fully steered pair starves the mirror on a rising step
+     - high
+     - sinks 14 uA against a 12 uA tail, bleeders keep M7 and M8 running
+     - ``own_r4_rise_300mv``, ``own_r5_fall_300mv``; the crossing run
+     - met, 3.9 us rising worst
+   * - R5
+     - the ramp's reset rests on a class-A sink
+     - high
+     - ML's peak is 13 times its quiescent share (MQ takes all of its tail)
+     - ``own_r5_fall_300mv`` (falling 300 mV, 0.15 and 1.5 nF)
+     - met, 6.5 us worst
+   * - R6
+     - two gain nodes only; output stage weak at 0.15 V, ff_hot
+     - high
+     - cascoded top mirror with bleeders, ML at l = 2 um, tail raised to 12 uA
+     - ``dc_gain`` every corner
+     - met, 81.2 dB worst (85 dB target missed, listed)
+   * - R7
+     - NMOS-sensed start-up can't tell the core is on at ff_hot
+     - high
+     - PMOS sense and PMOS injector
+     - ``own_r7_leftover``; planted fault ``startup_gate_on_pb``
+     - met, 0.001% worst; fault caught
+   * - R8
+     - an unnamed line resistance flatters the phase margin
+     - medium
+     - {rline} 0 for locked rows; own rows behind a Metal3 line modelled as a 20-section RC ladder, its length and load both set by the column count
+     - ``own_r8_line_pm``, ``own_r8_line_pm_short``, ``own_r8_line_local_pm``, ``own_r8_line_local_pm_short``
+     - met
+   * - R9
+     - loop measured only at quiescent
+     - high
+     - loop and local benches with 35 uA sourced at 1 nF
+     - ``own_r9_pm_35u``, ``own_r9_ugf_35u``, ``own_r9_local_ugf_35u``
+     - met
+   * - R10
+     - budget arithmetic; offset needs large sinks
+     - medium
+     - sinks 42 um2, pair 72 um2 a side
+     - ``idd``, ``offset``
+     - met, 55.5 uA and 2.06 mV sigma
+   * - R11
+     - local loop's crossing at 0.6 of the pole pair; OUT limit-cycles at ss_cold, 0.15 nF
+     - high
+     - class-AB output lowers the quiescent GmT; crossing about 5 MHz against the local loop's -180 degree point near 15 MHz
+     - ``pm``, ``step`` (fails if OUT is not still), ``own_r3_local_pm``
+     - met
+   * - R12
+     - V1 leaves M8 and M8C no room at ff_hot
+     - high
+     - MP denser (Vsg 0.42 V at ff_hot), PC replica sized to M7C and M8C
+     - ``dc_gain``, ``own_r12_dc_gain_1v08``
+     - met, 80.2 dB at ff_hot and 1.08 V
+   * - R13
+     - offset 7.1 mV from the top mirror's Gmb/Gm1 = 4.3
+     - high
+     - Gm1 raised, Gmb/Gm1 near 1.5, M7 and M8 at 7 um2
+     - ``offset`` (30 samples)
+     - met, 2.06 mV sigma
+   * - R14
+     - thin margins at typical before extraction
+     - medium
+     - margins designed on the schematic, then measured on the extracted core
+     - ``ramp_tt``, ``step``, ``settling`` on the extracted core
+     - met, 0.159 mV, 19.6%, 3.9 us
+   * - R15
+     - leftover current read from device probes, lost after extraction
+     - medium
+     - read from nets through bench-side sense copies
+     - ``own_r7_leftover`` on the extracted core
+     - met
+   * - R16
+     - local bench wires the blocks apart
+     - medium
+     - Cb's return on its own pin OUTC, probe between OUT and OUTC on the top cell
+     - ``own_r3_local_pm`` on the extracted core
+     - met
+   * - R17
+     - fa_gm2's NB unused; output quiescent current never shown
+     - low
+     - NB biases MQ's tail; sense copy of fa_out in the supply bench
+     - ``own_r17_iq`` (printed)
+     - printed: -31% to +44% of typical, outside the plan's 30% (listed)
+   * - R18
+     - cell headers and paragraph comments
+     - low
+     - headers removed, a short reason beside each device, section labels in capitals
+     - reading cells/
+     - done
+   * - R19
+     - ML cut off at 1.2 Iq of source current
+     - high
+     - class-AB pair MQ/MQR against fa_out's reference R, with a floor source at V2
+     - ``own_r9_local_ugf_35u``, ``ramp``, ``step``
+     - met, crossing 0.91 MHz worst against 0.86
+   * - R20
+     - headroom rule that can never hold
+     - medium
+     - rule taken as saturation room; MP made denser rather than shifted
+     - ``dc_gain`` at ff_hot, ``own_r12_dc_gain_1v08``
+     - met
+   * - R21
+     - offset rule on Gmb/Gm1 alone; pole pair lowered by a larger M8
+     - medium
+     - pair recomputed with M8's gate in C_Y; offset as the top mirror's share
+     - ``offset``, ``own_r3_local_pm``
+     - met
+   * - R22
+     - 70 uA cannot raise every pole to 3x the crossing
+     - medium
+     - crossing set from the poles the supply buys, with the class-AB floor
+     - ``own_r3_local_pm``, ``idd``
+     - met
+   * - R23
+     - ramp INL at the passives crossing
+     - medium
+     - class-AB output; INL target 0.28 mV
+     - ``ramp`` rows; the crossing run (doc/crossings.md)
+     - met at the locked corners, 0.159 mV worst

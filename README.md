@@ -7,9 +7,11 @@ into 1 nF, and stays stable across the whole load range with embedded capacitor-
 compensation (ECMC): the compensation capacitor is multiplied inside the first stage's top
 mirror, so no large passive is needed. There is no logic and no trim; the IP biases itself.
 
-This is the first cut: every block is in transistors (hand-written SPICE), every bench runs, and
-the whole IP does its job at the typical corner. Corners, mismatch, layout, the real-number
-model and the datasheet come next; what is not met or not built is in `signoff/pending`.
+Every block is in transistors (hand-written SPICE), and the whole amplifier is drawn as one cell
+by a Magic Tcl script (layout/flaramp.tcl) from the kit's device generators: 0.0054 mm2, DRC
+clean in the kit's deck and matched by LVS. Every row of the sign-off is judged on that cell's
+extracted netlist at the three corners. The real-number model and the datasheet come next; what
+is not met or not built is in `signoff/pending`.
 
 ## Block diagram
 
@@ -31,14 +33,29 @@ model and the datasheet come next; what is not met or not built is in `signoff/p
 
 | cell | file | what it is |
 |---|---|---|
-| fa_bias | cells/fa_bias.spice | beta multiplier in weak inversion (K = 8, Rs ~ 150 kohm rppd, I0 ~ 0.5 uA), PMOS-sensed PMOS-injecting start-up, NB/PB units, replica cascode biases NC and PC |
-| fa_gm1 | cells/fa_gm1.spice | folded cascode, PMOS pair in its own well, sinks 2 x the tail; ECMC in the low-voltage-cascoded top mirror M7/M8 (Rb ~ 75 kohm from Y to X, Cb ~ 1 pF from X to OUT, Cm = (Gmb*Rb - 1)*Cb ~ 12 pF); bleeders take most of M7/M8's current past the cascodes; Cp1 on V1 |
-| fa_gm2 | cells/fa_gm2.spice | current-mirror second stage: M9 (replica of MP) mirrored to pull V2 down against a PB source; one inversion between V1 and ML |
-| fa_out | cells/fa_out.spice | push-pull output: MP (weak inversion) on V1, ML on V2; quiescent ~15 uA set by the replica ratios, ML's peak sink 6 x quiescent |
-| flaramp | cells/flaramp.spice | the top, ports VDD VSS INP INN OUT |
+| fa_bias | cells/fa_bias.spice | beta multiplier in weak inversion (K = 8, Rs about 150 kohm rppd, I0 about 0.5 uA), PMOS-sensed PMOS-injecting start-up, NB/PB units, replica cascode biases NC and PC |
+| fa_gm1 | cells/fa_gm1.spice | folded cascode, PMOS pair (12 uA tail) in its own well, sinks 14 uA; ECMC in the low-voltage-cascoded top mirror M7/M8 (Rb about 100 kohm from Y to X, Cb 1.5 pF from X to OUTC, Cm = (Gmb*Rb - 1)*Cb about 33 pF); bleeders at D7/D8; Cp1 2.2 pF on V1 |
+| fa_gm2 | cells/fa_gm2.spice | current-mirror second stage with the class-AB control: the NMOS pair MQ/MQR compares V1 with the output stage's reference R, MQ's current goes 1:2 into ML's mirror diode M12; a floor source keeps ML and V2 alive while OUT sources |
+| fa_out | cells/fa_out.spice | push-pull output: MP on V1 (12 x MPR), ML on V2 (12 x M12); its own reference MPR sets R, V1's rest level, so the quiescent current (9.4 uA at tt) is set by device ratios; ML's peak sink is 13 times its quiescent share |
+| flaramp | cells/flaramp.spice | the top, ports VDD VSS INP INN OUT OUTC; INN and OUTC (Cb's return) are joined to OUT at the IP's boundary |
 
-All cells are hand-written, with the reason for each device's size beside it. Estimated wire
-loads are plain capacitors, marked as such, to be removed when the layout exists.
+The top-level ports:
+
+| port | what it is | range |
+|---|---|---|
+| VDD, VSS | supply and ground | 1.08 to 1.32 V |
+| INP | ramp input | 0.15 to 0.5 V |
+| INN | feedback input, tied to OUT at the pin | |
+| OUT | ramp line driver | 0.15 to 0.5 V into 0.15 to 1.5 nF |
+| OUTC | Cb's return, tied to OUT at the pin | |
+
+All cells are hand-written, with the reason for each size beside the device. The layout script
+is hand-written too; doc/plots/layout.png is generated from its GDS by layout/plot_layout.py.
+Design notes are in doc/: design_review.rst (the design review's findings R1-R23, and what
+shows each), failures.md (each design failure met, with cause and fix) and crossings.md (the
+runs at the crossings of the specification's ranges).
+
+![layout](doc/plots/layout.png)
 
 ## Results
 
@@ -99,8 +116,10 @@ overshoot of 22.2% (at 1.5 nF, 0.15 V; 0% at 0.15 nF) and falling 300 mV settlin
   (signoff/flaramp.limits.toml, an exact copy of the locked file) and judges every row. Its last
   line is the verdict, and only **SIGNOFF PASS** is signed off. SIGNOFF OPEN means everything
   that failed is on the pending list (signoff/pending).
-- ngspice 45 with the kit's OSDI models, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3.11
-  (standard library only), make, patch.
+  `signoff run signoff/flaramp_core.toml` runs DRC (the kit's KLayout deck), LVS (Magic and
+  Netgen) and the one row on the drawn core alone, and checks the planted layout fault.
+- ngspice 45 with the kit's OSDI models, the IHP SG13G2 kit under `$PDK_ROOT`, Magic, KLayout
+  with its Python module, Python 3.11, make, patch.
 
 ## Set-up, main job, tests
 
@@ -109,13 +128,14 @@ Set-up, two commands:
     sudo apt-get install -y --no-install-recommends make python3 patch git
     make tools
 
-The main job (the whole IP at typical, from power-up: the 10-bit ramp into 1 nF and the loop at
-0.15, 1 and 1.5 nF, with their figures printed):
+The main job (the drawn core, extracted, at typical, from power-up: the 10-bit ramp into 1 nF
+and the loop at 0.15, 1 and 1.5 nF, with their figures printed):
 
     make main
 
-The tests (the project's own tests, then `signoff run signoff/flaramp.toml`, then the pending
-list, ending with a line "N passed, N failed"):
+The tests (the project's own tests, `make layout` and `make rules`, then `signoff run` on
+signoff/flaramp_core.toml and signoff/flaramp.toml, then the pending list, ending with a line
+"N passed, N failed"):
 
     make test
 
@@ -125,13 +145,17 @@ CI (`.ci/run`) installs what it uses and calls `make test`.
 
 ```
 cells/      one subcircuit a file: flaramp (top), fa_bias, fa_gm1, fa_gm2, fa_out
+layout/     flaramp.tcl (Magic, the whole core), extblock.py (adds EXTBlock over rppd),
+            rules.py (LU.b and wide-metal spacing), plot_layout.py (doc/plots/layout.png)
 benches/    plain ngspice decks: loop, local, supply, settle, step, offset, ramp, startup, bias, gm2dc;
             line.inc (the ramp line as an RC ladder)
 scripts/    measurement code (loop gain by Tian's probe, settling, overshoot, ramp INL, start-up
             time), the results-table generator; each with tests in tests/
-signoff/    flaramp.toml (kind models), flaramp.limits.toml (copy of the lock), pending
+signoff/    flaramp.toml (kind models, on the drawn core), flaramp_core.toml (kind analog: DRC,
+            LVS, one row), flaramp.limits.toml (copy of the lock), pending
+crossings/  the crossing corners' configuration and its runner (make crossings)
 tests/      the project's tests, cases/ (own inputs), faults/ (planted-bug patches)
-docs/       review.md (the design review's findings and what shows each), failures.md
+doc/        design_review.rst, failures.md, crossings.md, plots/
 ```
 
 The benches: every deck uses {vdd} and the parameters its rows set, declares {rline} = 0,
