@@ -28,7 +28,7 @@ XRB Y X VSS rppd w=0.5u l=39u b=4
 * Cb 1.5 pF in two plates, each under the generator's 30 um side
 XCB1 X OUT cap_cmim w=22.4u l=22.4u
 XCB2 X OUT cap_cmim w=22.4u l=22.4u
-* Cp1 2.2 pF sets the local loop's crossing, about 5.6 MHz at 0.15 nF
-XCP1A VDD V1 cap_cmim w=26.9u l=26.9u
-XCP1B VDD V1 cap_cmim w=26.9u l=26.9u
+* Cp1 2.6 pF sets the local loop's crossing, about 5 MHz at 0.15 nF
+XCP1A VDD V1 cap_cmim w=28.5u l=30u
+XCP1B VDD V1 cap_cmim w=28.5u l=30u
 .ends fa_gm1

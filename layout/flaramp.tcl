@@ -1144,10 +1144,10 @@ if {![info exists flaramp_procedures_only]} {
         # track and its top plates (VDD) joined in TopMetal1 and taken down to fa_bias's VDD
         # rail at the left. Cb lies over the PMOS band and Rb; X rises to its top plates in
         # the gap between them, and their bottom plates (OUTC) are joined in metal 5.
-        set cp1_y 28.9
+        set cp1_y 25.8
         set cb_y [- [dict get $rb tie] 23.35]
-        capacitor XCP1A 7.2 $cp1_y 26.9 26.9   ;# w=26.9u l=26.9u
-        capacitor XCP1B 35.9 $cp1_y 26.9 26.9  ;# w=26.9u l=26.9u
+        capacitor XCP1A 7.2 $cp1_y 28.5 30     ;# w=28.5u l=30u
+        capacitor XCP1B 37.8 $cp1_y 28.5 30    ;# w=28.5u l=30u
         capacitor XCB1 14.0 $cb_y 22.4 22.4    ;# w=22.4u l=22.4u
         capacitor XCB2 40.6 $cb_y 22.4 22.4    ;# w=22.4u l=22.4u
         rect m5 [right XCP1A] [bottom XCP1A] [left XCP1B] [top XCP1A]

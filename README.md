@@ -109,6 +109,31 @@ For the two rows left out of values.csv, the runs at tt with the same cells
 overshoot of 22.2% (at 1.5 nF, 0.15 V; 0% at 0.15 nF) and falling 300 mV settling of 5.5 us at
 1.5 nF and 1.6 us at 0.15 nF.
 
+## Drawn core
+
+The whole amplifier is one cell, drawn by layout/flaramp.tcl: 5365 um2 (signoff's area figure,
+flaramp.area_um2, in the run of signoff/flaramp_core.toml named in the results table), within
+the plan's 0.01 mm2. The input pair and M7/M8 are drawn in common-centroid with dummies, and
+the sinks and bleeders are interleaved NB units. The kit's DRC deck finds no error, LVS matches
+48 devices and 6 ports, and layout/rules.py (LU.b, the space beside wide metal) passes.
+
+The capacitance that extraction finds on the nets that decide the local loop at 0.15 nF,
+summed over every coupling (build/signoff/flaramp/netlists/flaramp.spice, the run named in the
+results table), against the estimated wire loads that the schematic carried before the layout:
+
+| net | extracted | of which to VDD and VSS | estimate |
+|---|---|---|---|
+| X | 26.1 fF | 12.3 fF | 5 fF |
+| Y | 15.7 fF | 3.7 fF | 5 fF |
+| V1 | 92.3 fF | 32.0 fF | 5 fF |
+| V2 | 31.5 fF | 20.6 fF | none |
+| CS | 91.3 fF | 14.1 fF | 5 fF |
+| PB | 151.3 fF | 101.4 fF | 20 fF |
+
+Every estimate was low. On V1 the extra 92 fF is 4% of Cp1, and on Y it is a tenth of the
+node's device capacitance, so the local loop's margin at 0.15 nF moves by a few degrees
+(70.2 degrees at tt on the schematic, 64.8 on the extracted core, bench local).
+
 ## Tools the project needs
 
 - `signoff`, the machine's sign-off command, is the project's sign-off: `signoff run
