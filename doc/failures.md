@@ -126,3 +126,21 @@ named where they are used.
     set FL and FR 20 to 30 mV lower than the NC replica intends. Fix: MT in 48 fingers of 5 um,
     as the drawn PB units, and MCL and MCR in the schematic's 12 um fingers; the extracted core
     now gives 0.574, 0.485 and 0.681 MHz.
+21. **The extracted core limit-cycled at 9.5 MHz at ss_cold with 1.32 V and 0.15 nF** (crossing
+    run, loop and local benches: OUT moved 3.5 mV peak to peak around 0.125 V for a 0.15 V input,
+    V1 172 mV; the schematic was still there). The layout's capacitance at X and Y took about 6
+    degrees from the local loop, and at 1.32 V the bias runs 15% higher than at 1.08 V, so the
+    local loop kept only about 8 dB of gain margin; a start-up transient then set off a large
+    swing that the class-AB output's rising GmT sustains. With 150 fF more on V1 the power-up
+    ended still, which leaves too little margin for a limit cycle. Fix: Cp1 from 2.2 to 2.6 pF
+    (two 28.5 x 30 um plates): the local loop there has 10.4 dB and 68 degrees (signoff sim
+    local, extracted). It costs the heavy load: phase margin at 1.5 nF, ss_cold, from 51.9 to
+    48.2 degrees and the 10 mV step's overshoot from 19.6 to 23.2%, both within the locked rows
+    but outside the 50 degree and 20% targets.
+22. **Phase margin 41.6 degrees at 1.5 nF and 30.7% overshoot at the passives crossing** (slow,
+    cold transistors with best-case rppd and MIM; crossing run, extracted core). Rs 10% low
+    raises every bias current, while Gmb*Rb stays put (constant gm) and the MIM is 10% small,
+    so GBW rises by about a fifth but the local loop's crossing at 1.5 nF only by a tenth: the
+    non-dominant pole falls under GBW. Not mended: raising Cm and Cp1 together would move GBW
+    down at the same light-load margin, but Rb and Cp1 would have to grow in the drawn core;
+    listed in signoff/pending.
