@@ -33,25 +33,25 @@ the specification does not lock, *low* is a matter of method or style.
      - high
      - GBW about 0.78 MHz; the class-AB output keeps GmT while OUT sources the ramp
      - ``ramp_tt``, ``ramp``, ``ugf``
-     - met, 0.159 mV worst; UGF 0.485 MHz worst
+     - met, 0.268 mV worst; UGF 0.459 MHz worst
    * - R3
      - local loop past the multiplier's poles at 0.15 nF
      - high
      - Cp1 sets the crossing from the local loop's own margin at ss_cold and ff_hot
      - ``own_r3_local_pm`` (probe between OUT and OUTC), ``pm``, ``gm_150p``
-     - met, 62 degrees worst
+     - met, 66.7 degrees worst
    * - R4
      - a fully steered pair starves the mirror on a rising step
      - high
      - sinks 14 uA against a 12 uA tail, bleeders keep M7 and M8 running
      - ``own_r4_rise_300mv``, ``own_r5_fall_300mv``; the crossing run
-     - met, 3.9 us rising worst
+     - met, 3.96 us rising worst
    * - R5
      - the ramp's reset rests on a class-A sink
      - high
      - ML's peak is 13 times its quiescent share (MQ takes all of its tail)
      - ``own_r5_fall_300mv`` (falling 300 mV, 0.15 and 1.5 nF)
-     - met, 6.5 us worst
+     - met, 6.67 us worst
    * - R6
      - two gain nodes only; output stage weak at 0.15 V, ff_hot
      - high
@@ -75,19 +75,19 @@ the specification does not lock, *low* is a matter of method or style.
      - high
      - loop and local benches with 35 uA sourced at 1 nF
      - ``own_r9_pm_35u``, ``own_r9_ugf_35u``, ``own_r9_local_ugf_35u``
-     - met
+     - PM and UGF met (54.3 degrees, 0.469 MHz worst); the local crossing missed (see R19)
    * - R10
      - budget arithmetic; offset needs large sinks
      - medium
      - sinks 42 um2, pair 72 um2 a side
      - ``idd``, ``offset``
-     - met, 55.5 uA and 2.06 mV sigma
+     - met, 55.5 uA and 2.07 mV sigma
    * - R11
      - local loop's crossing at 0.6 of the pole pair; OUT limit-cycles at ss_cold, 0.15 nF
      - high
      - class-AB output lowers the quiescent GmT; crossing about 5 MHz against the local loop's -180 degree point near 15 MHz
-     - ``pm``, ``step`` (fails if OUT is not still), ``own_r3_local_pm``
-     - met
+     - ``pm``, ``step`` (fails if OUT is not still), ``own_r3_local_pm``; the crossing run
+     - met at the locked corners; the limit cycle found at ss_cold with 1.32 V was mended by Cp1
    * - R12
      - V1 leaves M8 and M8C no room at ff_hot
      - high
@@ -99,13 +99,13 @@ the specification does not lock, *low* is a matter of method or style.
      - high
      - Gm1 raised, Gmb/Gm1 near 1.5, M7 and M8 at 7 um2
      - ``offset`` (30 samples)
-     - met, 2.06 mV sigma
+     - met, 2.07 mV sigma
    * - R14
      - thin margins at typical before extraction
      - medium
      - margins designed on the schematic, then measured on the extracted core
      - ``ramp_tt``, ``step``, ``settling`` on the extracted core
-     - met, 0.159 mV, 19.6%, 3.9 us
+     - met, 0.251 mV, 23.1%, 3.0 us at tt
    * - R15
      - leftover current read from device probes, lost after extraction
      - medium
@@ -135,7 +135,7 @@ the specification does not lock, *low* is a matter of method or style.
      - high
      - class-AB pair MQ/MQR against fa_out's reference R, with a floor source at V2
      - ``own_r9_local_ugf_35u``, ``ramp``, ``step``
-     - met, crossing 0.91 MHz worst against 0.86
+     - missed at tt and ss_cold: crossing 0.817 MHz against 0.86 after Cp1 was raised (listed)
    * - R20
      - headroom rule that can never hold
      - medium
@@ -159,4 +159,4 @@ the specification does not lock, *low* is a matter of method or style.
      - medium
      - class-AB output; INL target 0.28 mV
      - ``ramp`` rows; the crossing run (doc/crossings.md)
-     - met at the locked corners, 0.159 mV worst
+     - met at the locked corners (0.268 mV worst); missed at the passives crossing, 0.486 mV (listed)
