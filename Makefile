@@ -1,12 +1,13 @@
 # flaramp: set-up, the main job and the tests. See README.
-# Set-up (two commands): `sudo apt-get install -y --no-install-recommends make python3 patch git`
+# Set-up (two commands): `sudo apt-get install -y --no-install-recommends make python3
+# python3-numpy patch git iverilog`
 # and `make tools`.
 # Main job: `make main`. Tests: `make test`.
 
 SIGNOFF ?= signoff
 CONFIG  := signoff/flaramp.toml
 
-.PHONY: tools main test unit lock layout rules layout-png crossings clean
+.PHONY: tools main test unit lock layout rules layout-png crossings model-long datasheet-runs plots clean
 
 # Checks that the tools and the kit that the benches need are there; fails if one is missing.
 tools:
@@ -14,6 +15,8 @@ tools:
 	@command -v $(SIGNOFF) >/dev/null || { echo "missing: signoff"; exit 1; }
 	@command -v python3 >/dev/null || { echo "missing: python3"; exit 1; }
 	@command -v patch >/dev/null || { echo "missing: patch"; exit 1; }
+	@command -v iverilog >/dev/null && command -v vvp >/dev/null || { echo "missing: iverilog"; exit 1; }
+	@python3 -c "import numpy" || { echo "missing: numpy for python3"; exit 1; }
 	@command -v magic >/dev/null || { echo "missing: magic"; exit 1; }
 	@command -v klayout >/dev/null || { echo "missing: klayout"; exit 1; }
 	@python3 -c "import klayout.db" || { echo "missing: the klayout module for python3"; exit 1; }
@@ -21,7 +24,7 @@ tools:
 	  { echo "missing: the IHP SG13G2 kit under PDK_ROOT"; exit 1; }
 	@$(SIGNOFF) validate $(CONFIG)
 	@$(SIGNOFF) validate signoff/flaramp_core.toml
-	@echo "tools: ngspice, signoff, python3, patch, magic, klayout and the kit are present"
+	@echo "tools: ngspice, signoff, python3 with numpy, patch, iverilog, magic, klayout and the kit are present"
 
 # The main job: the drawn core, extracted, at typical, from power-up: the 10-bit ramp into 1 nF
 # and the loop at 0.15, 1 and 1.5 nF, with their figures printed.
@@ -65,6 +68,32 @@ layout-png: layout
 # The crossings of the ranges, run once outside CI; doc/crossings.md records their figures.
 crossings: layout
 	bash crossings/run.sh
+
+# The model's long runs on one parameter set (1 nF, typical): a frame of eight 10-bit ramps with
+# resets and the 14-bit ramp, measured into build/model/long/results.md, failures too.
+# The parameter file comes from the model's bench on the drawn core at typical, into 1 nF.
+MODEL_PARAMS ?= build/model/flaramp_tt_1n.params
+
+build/flaramp.gds:
+	$(MAKE) layout
+
+build/model/flaramp_tt_1n.params: build/flaramp.gds
+	$(SIGNOFF) sim $(CONFIG) model --corner tt --at cload=1n --out build/model/sim -j 1
+	mkdir -p build/model
+	cp build/model/sim/spec/model/tt_cload_1n/flaramp_tt_1n.params $@
+
+model-long: $(MODEL_PARAMS)
+	@test -f "$(MODEL_PARAMS)" || { echo "missing: the model's parameter file $(MODEL_PARAMS)"; exit 1; }
+	python3 model/long_runs.py --params "$(MODEL_PARAMS)" --out build/model/long
+
+# The datasheet's runs on the extracted core and on the schematic, into build/datasheet, at 3
+# cores at most; then its plots in doc/plots from them and from the last sign-off run.
+datasheet-runs:
+	bash scripts/datasheet_runs.sh
+
+plots:
+	@python3 -c "import matplotlib" 2>/dev/null || python3 -m pip install matplotlib
+	python3 scripts/plots.py
 
 clean:
 	rm -rf build

@@ -49,8 +49,8 @@ the specification does not lock, *low* is a matter of method or style.
    * - R5
      - the ramp's reset rests on a class-A sink
      - high
-     - ML's peak is 13 times its quiescent share (MQ takes all of its tail)
-     - ``own_r5_fall_300mv`` (falling 300 mV, 0.15 and 1.5 nF)
+     - ML's peak is 13 times its quiescent share (MQ takes all of its tail); the model has a slew rate for each direction, fitted to the transistors' large steps
+     - ``own_r5_fall_300mv`` (falling 300 mV, 0.15 and 1.5 nF); bench ``model`` (prints model_sr_rise_v_per_us and model_sr_fall_v_per_us at every corner)
      - met, 6.67 us worst
    * - R6
      - two gain nodes only; output stage weak at 0.15 V, ff_hot
@@ -135,7 +135,7 @@ the specification does not lock, *low* is a matter of method or style.
      - high
      - class-AB pair MQ/MQR against fa_out's reference R, with a floor source at V2
      - ``own_r9_local_ugf_35u``, ``ramp``, ``step``
-     - missed at tt and ss_cold: crossing 0.817 MHz against 0.86 after Cp1 was raised (listed)
+     - missed at tt and ss_cold: crossing 0.817 MHz against 0.86 after Cp1 was raised; three attempts recorded (doc/failures.md, items 21 and 23), listed
    * - R20
      - headroom rule that can never hold
      - medium
@@ -146,7 +146,7 @@ the specification does not lock, *low* is a matter of method or style.
      - offset rule on Gmb/Gm1 alone; pole pair lowered by a larger M8
      - medium
      - pair recomputed with M8's gate in C_Y; offset as the top mirror's share
-     - ``offset``, ``own_r3_local_pm``
+     - ``offset``, ``own_r3_local_pm``; ``own_pz_fp3`` (bench polezero: the pair from the equations with M8's gate in C_Y, against ngspice)
      - met
    * - R22
      - 70 uA cannot raise every pole to 3x the crossing

@@ -7,26 +7,44 @@
 set -u
 cd "$(dirname "$0")/.."
 summary=$(mktemp)
-trap 'rm -f "$summary"' EXIT
+unit_log=$(mktemp)
+trap 'rm -f "$summary" "$unit_log"' EXIT
 
-echo "== the project's own tests"
-python3 tests/run_tests.py "$summary"
-if [ -s "$summary" ]; then
-  read -r passed failed misses < "$summary"
-else
-  echo "the project's own tests did not run"
-  passed=0 failed=1 misses=0
-fi
+# The project's own tests run beside the drawn core's build and its sign-off, each on one core;
+# their output follows the core's verdict.
+python3 tests/run_tests.py "$summary" > "$unit_log" 2>&1 &
+unit_pid=$!
 
-echo "== make layout (the drawn core) and make rules (LU.b, wide-metal spacing)"
-if make layout && make rules; then
-  passed=$((passed + 1))
+echo "== make rules (the drawn core, then LU.b and wide-metal spacing on it)"
+if make rules; then
+  passed=1 failed=0
 else
   echo "the layout or the project's rules check failed"
+  passed=0 failed=1
+fi
+
+echo "== signoff run signoff/flaramp_core.toml"
+if signoff run signoff/flaramp_core.toml; then
+  passed=$((passed + 1))
+else
+  echo "signoff run signoff/flaramp_core.toml failed (its last line above is the verdict)"
   failed=$((failed + 1))
 fi
 
-for config in signoff/flaramp_core.toml signoff/flaramp.toml; do
+echo "== the project's own tests"
+wait "$unit_pid"
+cat "$unit_log"
+if [ -s "$summary" ]; then
+  read -r unit_passed unit_failed misses < "$summary"
+  passed=$((passed + unit_passed))
+  failed=$((failed + unit_failed))
+else
+  echo "the project's own tests did not run"
+  failed=$((failed + 1))
+  misses=0
+fi
+
+for config in signoff/flaramp.toml; do
   echo "== signoff run $config"
   if signoff run "$config"; then
     passed=$((passed + 1))

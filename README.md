@@ -8,10 +8,14 @@ compensation (ECMC): the compensation capacitor is multiplied inside the first s
 mirror, so no large passive is needed. There is no logic and no trim; the IP biases itself.
 
 Every block is in transistors (hand-written SPICE), and the whole amplifier is drawn as one cell
-by a Magic Tcl script (layout/flaramp.tcl) from the kit's device generators: 0.0054 mm2, DRC
+by a Magic Tcl script (layout/flaramp.tcl) from the kit's device generators: 0.0056 mm2, DRC
 clean in the kit's deck and matched by LVS. Every row of the sign-off is judged on that cell's
-extracted netlist at the three corners. The real-number model and the datasheet come next; what
-is not met or not built is in `signoff/pending`.
+extracted netlist at the three corners. A timed real-number SystemVerilog model
+(model/flaramp.sv) takes its parameters from the block benches at each corner, and a script
+compares the compensation's pole-zero equations with ngspice. The datasheet is
+[doc/datasheet.md](doc/datasheet.md); what is not met is in `signoff/pending`.
+
+The IP has no logic and no trim, so it has no logic bench, no OpenROAD flow and no logic fault.
 
 ## Block diagram
 
@@ -34,7 +38,7 @@ is not met or not built is in `signoff/pending`.
 | cell | file | what it is |
 |---|---|---|
 | fa_bias | cells/fa_bias.spice | beta multiplier in weak inversion (K = 8, Rs about 150 kohm rppd, I0 about 0.5 uA), PMOS-sensed PMOS-injecting start-up, NB/PB units, replica cascode biases NC and PC |
-| fa_gm1 | cells/fa_gm1.spice | folded cascode, PMOS pair (12 uA tail) in its own well, sinks 14 uA; ECMC in the low-voltage-cascoded top mirror M7/M8 (Rb about 100 kohm from Y to X, Cb 1.5 pF from X to OUTC, Cm = (Gmb*Rb - 1)*Cb about 33 pF); bleeders at D7/D8; Cp1 2.2 pF on V1 |
+| fa_gm1 | cells/fa_gm1.spice | folded cascode, PMOS pair (12 uA tail) in its own well, sinks 14 uA; ECMC in the low-voltage-cascoded top mirror M7/M8 (Rb about 100 kohm from Y to X, Cb 1.5 pF from X to OUTC, Cm = (Gmb*Rb - 1)*Cb about 33 pF); bleeders at D7/D8; Cp1 2.6 pF on V1 |
 | fa_gm2 | cells/fa_gm2.spice | current-mirror second stage with the class-AB control: the NMOS pair MQ/MQR compares V1 with the output stage's reference R, MQ's current goes 1:2 into ML's mirror diode M12; a floor source keeps ML and V2 alive while OUT sources |
 | fa_out | cells/fa_out.spice | push-pull output: MP on V1 (12 x MPR), ML on V2 (12 x M12); its own reference MPR sets R, V1's rest level, so the quiescent current (9.4 uA at tt) is set by device ratios; ML's peak sink is 13 times its quiescent share |
 | flaramp | cells/flaramp.spice | the top, ports VDD VSS INP INN OUT OUTC; INN and OUTC (Cb's return) are joined to OUT at the IP's boundary |
@@ -115,14 +119,29 @@ design targets for DC gain (85 dB), phase margin (50 degrees) and overshoot (20%
 rows for the quiescent current and the ramp into 1.5 nF miss too. The crossings of the ranges
 are in doc/crossings.md; the passives crossing misses three rows and is listed.
 
-On the schematic (the same cells before the layout, with estimated wire loads and the smaller
-2.2 pF Cp1; `signoff sim signoff/flaramp.toml BENCH` at the three corners, runs not kept), the
-worst figures were: phase margin 51.6 degrees, DC gain 81.2 dB, overshoot 19.7%, offset 2.03 mV
-sigma, ramp INL 0.144 mV, local loop 67 degrees at 0.15 nF.
+The schematic view of every row (the same cells before the layout, `signoff sim --schematic`
+at the three corners) is in the datasheet's tables, beside the extracted view and the model.
+
+## Model and pole-zero placement
+
+model/flaramp.sv steps the amplifier's transfer function every 1 ns in Icarus Verilog: DC gain,
+dominant pole, the ECMC's left-half-plane zero, the local loop's crossing as the first
+non-dominant pole and the multiplier's pole pair, with a slew rate for each direction (the input
+pair's tanh) and the output clamped to what the output stage reaches. Its parameter file, one
+set per corner and load, is written by the command bench `model` (model/bench.py): the loop gain
+at the load fitted by scripts/tfit.py, each slew rate fitted to the transistors' large steps,
+then the model and the transistors on the settle step, and settle_error_pct between their 1%
+settling times (the locked model row, at typical). The bench `modelfit` runs the loop fit alone
+and prints the model's phase margin, the row that the planted fault tests/faults/rb_three_bars.patch
+(Rb drawn three bars long) moves below 45 degrees. `make model-long` runs what is too long for the
+transistors: a frame of eight 10-bit ramps with resets and a 14-bit ramp, on a 1 nF set at
+typical. The bench `polezero` (scripts/polezero.py) evaluates the compensation's equations from
+the schematic's operating point and compares them with ngspice's loop gain at 0.15 and 1.5 nF.
+The datasheet gives their figures.
 
 ## Drawn core
 
-The whole amplifier is one cell, drawn by layout/flaramp.tcl: 5365 um2 (signoff's area figure,
+The whole amplifier is one cell, drawn by layout/flaramp.tcl: 5558.7 um2 (signoff's area figure,
 flaramp.area_um2, in the run of signoff/flaramp_core.toml named in the results table), within
 the plan's 0.01 mm2. The input pair and M7/M8 are drawn in common-centroid with dummies, and
 the sinks and bleeders are interleaved NB units. The kit's DRC deck finds no error, LVS matches
@@ -155,13 +174,15 @@ node's device capacitance, so the local loop's margin at 0.15 nF moves by a few 
   `signoff run signoff/flaramp_core.toml` runs DRC (the kit's KLayout deck), LVS (Magic and
   Netgen) and the one row on the drawn core alone, and checks the planted layout fault.
 - ngspice 45 with the kit's OSDI models, the IHP SG13G2 kit under `$PDK_ROOT`, Magic, KLayout
-  with its Python module, Python 3.11, make, patch.
+  with its Python module, Icarus Verilog (iverilog, vvp) for the model, Python 3 with numpy,
+  make, patch. `make plots` also needs matplotlib, which it installs from PyPI
+  (`python3 -m pip install matplotlib`) when it is missing.
 
 ## Set-up, main job, tests
 
 Set-up, two commands:
 
-    sudo apt-get install -y --no-install-recommends make python3 patch git
+    sudo apt-get install -y --no-install-recommends make python3 python3-numpy patch git iverilog
     make tools
 
 The main job (the drawn core, extracted, at typical, from power-up: the 10-bit ramp into 1 nF
@@ -169,9 +190,9 @@ and the loop at 0.15, 1 and 1.5 nF, with their figures printed):
 
     make main
 
-The tests (the project's own tests, `make layout` and `make rules`, then `signoff run` on
-signoff/flaramp_core.toml and signoff/flaramp.toml, then the pending list, ending with a line
-"N passed, N failed"):
+The tests (`make rules` on the drawn core, `signoff run` on signoff/flaramp_core.toml with the
+project's own tests beside it, then `signoff run` on signoff/flaramp.toml, then the pending
+list, ending with a line "N passed, N failed"):
 
     make test
 
@@ -183,15 +204,18 @@ CI (`.ci/run`) installs what it uses and calls `make test`.
 cells/      one subcircuit a file: flaramp (top), fa_bias, fa_gm1, fa_gm2, fa_out
 layout/     flaramp.tcl (Magic, the whole core), extblock.py (adds EXTBlock over rppd),
             rules.py (LU.b and wide-metal spacing), plot_layout.py (doc/plots/layout.png)
-benches/    plain ngspice decks: loop, local, supply, settle, step, offset, ramp, startup, bias, gm2dc;
-            line.inc (the ramp line as an RC ladder)
-scripts/    measurement code (loop gain by Tian's probe, settling, overshoot, ramp INL, start-up
-            time), the results-table generator; each with tests in tests/
+benches/    plain ngspice decks: loop, local, supply, settle, step, offset, ramp, startup, bias,
+            gm2dc, slew, and noise and psrr for the datasheet; line.inc (the ramp line)
+model/      flaramp.sv (the real-number model) and tb_flaramp.sv (its testbench), bench.py (the
+            model's command bench), run_model.py (Icarus runner), long_runs.py (make model-long)
+scripts/    measurement code (loop gain by Tian's probe, the transfer-function fit, settling,
+            overshoot, slew, ramp INL, start-up time, noise, PSRR), polezero.py, deckgen.py, the
+            results-table, datasheet-table and plot generators; each with tests in tests/
 signoff/    flaramp.toml (kind models, on the drawn core), flaramp_core.toml (kind analog: DRC,
             LVS, one row), flaramp.limits.toml (copy of the lock), pending
 crossings/  the crossing corners' configuration and its runner (make crossings)
 tests/      the project's tests, cases/ (own inputs), faults/ (planted-bug patches)
-doc/        design_review.rst, failures.md, crossings.md, plots/
+doc/        datasheet.md, design_review.rst, failures.md, crossings.md, plots/ (generated)
 ```
 
 The benches: every deck uses {vdd} and the parameters its rows set, declares {rline} = 0,

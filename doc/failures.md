@@ -144,3 +144,45 @@ named where they are used.
     non-dominant pole falls under GBW. Not mended: raising Cm and Cp1 together would move GBW
     down at the same light-load margin, but Rb and Cp1 would have to grow in the drawn core;
     listed in signoff/pending.
+
+## Model, pole-zero script and datasheet benches
+
+23. **The local loop's crossing while sourcing 35 uA, third attempt: Cp1 at 2.45 pF** (two
+    28.5 x 28.2 um plates, schematic and drawn core alike; signoff sim local at 1 nF, 0.3 V,
+    35 uA, extracted): 0.889 MHz at tt and 0.851 MHz at ss_cold against 0.86 MHz, so ss_cold
+    still misses, while the light-load local loop at ss_cold and 1.32 V loses about 0.5 dB of
+    the gain margin that item 21 bought. With the two earlier attempts (Cp1 at 2.2 pF, which
+    limit-cycled, and 2.6 pF, which misses at tt and ss_cold) the row stays listed, and the
+    design keeps 2.6 pF. As a share of each corner's own GBW the crossing is 1.10, 1.22 and 1.01
+    times at tt, ss_cold and ff_hot, so no single Cp1 meets a fixed bound at both the slow and
+    the fast end; a larger floor current in ML while sourcing would raise the crossing there
+    but also the light-load crossing, which item 21 limits.
+24. **The model's first form settled 10 to 14% slower than the transistors** (a Python copy of
+    the model's equations at tt and ss_cold, 1.5 nF, against the settle rows' records; scratch).
+    A hard clamp on the dominant state's rate, at the large step's mean 20 to 80% slope, slewed
+    too slowly at the start and overshot by 5 to 8% where the transistors overshoot 2.6%; at the
+    steepest slope it overshot more. A variant that raised the local loop's crossing with the
+    output current settled 11 to 44% too fast. Fix: the dominant state is driven through a tanh
+    of the error (the input pair's saturation), and each direction's slew rate is fitted to
+    the transistors' large step by least squares of the model's own record: 0.6% at tt and
+    0.1% at ss_cold (signoff sim model, extracted).
+25. **The model's 1% settling at ff_hot is 17% long** (signoff sim model, ff_hot): the model
+    rings 17 mV over after the slew against the transistors' 10 mV, and its undershoot
+    (3.04 mV) just crosses the 3 mV band, so its settling time jumps by one ring. The model
+    keeps the small-signal crossing of the local loop while the output stage sources hundreds
+    of uA. Not mended: the locked row compares the model at typical, where it holds; the
+    datasheet says where the model can be trusted.
+26. **The pole-zero equations miss at 0.15 nF** (bench polezero, schematic, every corner): the
+    zero, the local loop's crossing and the pair's damping fall outside 0.67 to 1.5 of the
+    fitted values, while GBW agrees within 5%. V2's pole near 6.5 MHz lies close to the light
+    load's crossing, above it GmT falls towards gm(MP) alone, and the fit's factors are poorly
+    separated there. Not mended: the rows are printed estimates (stretch), and the light-load
+    margins are the loop and local benches' own.
+27. **The slew bench read a falling edge from its middle at ff_hot** (model bench, ff_hot): the
+    first sample inside the 10 ns edge had moved less than the 10 mV edge threshold, so the edge
+    started there and the step's levels no longer matched. Fix: an edge runs back to the last
+    sample where the input was still (tests/test_slew.py has the case).
+28. **Datasheet benches** (signoff sim noise and psrr): a `save` list made `.noise` abort with
+    "no data saved", and the rppd noise check's DC-only current source entered the transient
+    operating point as 0 (0.03 ohm read). Fix: no save list in the noise deck; the source has a
+    constant PWL, as the loop bench's load has.
