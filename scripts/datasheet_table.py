@@ -21,6 +21,7 @@ FIGURE_LINE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*) = (\S+)$")
 MODEL_FIGURES = ("settle_error_pct", "model_settle_us", "tran_settle_us", "model_pm_deg",
                  "model_ugf_mhz", "model_sr_rise_v_per_us", "model_sr_fall_v_per_us")
 POLEZERO_FIGURES = ("gbw", "fz", "fu", "fp3", "zeta")
+SCHEMATIC_ALWAYS = ("polezero",)  # benches that read the schematic in every run
 POLEZERO_VALUES = ("gm1_us", "gmb_us", "rb_kohm", "cb_pf", "cm_pf", "cp1_pf", "cy_pf", "gmt_us")
 
 
@@ -356,14 +357,19 @@ class Tables:
         self.full_entries = entries
         return ["## Extracted layout", "",
                 "Every row of signoff/flaramp.toml from the full sign-off run on the extracted "
-                "core (capacitance only). Typical is the worst value at tt over the row's "
-                "conditions; min and max run over every corner and condition that the row "
-                "sets.", ""] + view_table(self.rows, entries, reasons)
+                "core (capacitance only), but for the own_pz rows, whose bench (polezero) "
+                "reads the schematic in every run. Typical is the worst value at tt over the "
+                "row's conditions; min and max run over every corner and condition that the "
+                "row sets.", ""] + view_table(self.rows, entries, reasons)
 
     def schematic(self, benches):
         entries, reasons = [], {}
         for bench in sorted({row_bench(row) for _, row, _ in self.rows}):
             record = None
+            if bench in SCHEMATIC_ALWAYS:
+                names = {name for name, row, _ in self.rows if row_bench(row) == bench}
+                entries += [e for e in self.full_entries if e["row"] in names]
+                continue
             if bench in benches:
                 record, values = self.datasheet_run(f"schematic_{bench}", "schematic")
             why = None
@@ -379,7 +385,8 @@ class Tables:
                         reasons[name] = why
         return ["## Schematic", "",
                 "The same rows on the schematic (`--schematic`), one run a bench, at each "
-                "row's own corners.", ""] + view_table(self.rows, entries, reasons)
+                "row's own corners; the own_pz rows are the full sign-off run's, whose bench "
+                "reads the schematic.", ""] + view_table(self.rows, entries, reasons)
 
     def model(self):
         lines = ["## Model", ""]
