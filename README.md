@@ -9,8 +9,9 @@ mirror, so no large passive is needed. There is no logic and no trim; the IP bia
 
 Every block is in transistors (hand-written SPICE), and the whole amplifier is drawn as one cell
 by a Magic Tcl script (layout/flaramp.tcl) from the kit's device generators: 0.0056 mm2, DRC
-clean in the kit's deck and matched by LVS. Every row of the sign-off is judged on that cell's
-extracted netlist at the three corners. A timed real-number SystemVerilog model
+clean in the kit's deck and matched by LVS. Every row of the sign-off but the pole-zero
+comparison and one DC sweep of the second stage is judged on that cell's extracted netlist at
+the three corners. A timed real-number SystemVerilog model
 (model/flaramp.sv) takes its parameters from the block benches at each corner, and a script
 compares the compensation's pole-zero equations with ngspice. The datasheet is
 [doc/datasheet.md](doc/datasheet.md); what is not met is in `signoff/pending`.

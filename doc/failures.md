@@ -148,15 +148,21 @@ named where they are used.
 ## Model, pole-zero script and datasheet benches
 
 23. **The local loop's crossing while sourcing 35 uA, third attempt: Cp1 at 2.45 pF** (two
-    28.5 x 28.2 um plates, schematic and drawn core alike; signoff sim local at 1 nF, 0.3 V,
-    35 uA, extracted): 0.889 MHz at tt and 0.851 MHz at ss_cold against 0.86 MHz, so ss_cold
-    still misses, while the light-load local loop at ss_cold and 1.32 V loses about 0.5 dB of
-    the gain margin that item 21 bought. With the two earlier attempts (Cp1 at 2.2 pF, which
-    limit-cycled, and 2.6 pF, which misses at tt and ss_cold) the row stays listed, and the
-    design keeps 2.6 pF. As a share of each corner's own GBW the crossing is 1.10, 1.22 and 1.01
-    times at tt, ss_cold and ff_hot, so no single Cp1 meets a fixed bound at both the slow and
-    the fast end; a larger floor current in ML while sourcing would raise the crossing there
-    but also the light-load crossing, which item 21 limits.
+    28.5 x 28.2 um plates, schematic and drawn core alike; signoff sim on the extracted core of
+    a copy): the crossing at 1 nF, 0.3 V and 35 uA is 0.889 MHz at tt and 0.851 MHz at ss_cold
+    against 0.86 MHz, so ss_cold still misses. The same copy gives 50.7 and 49.6 degrees of
+    phase margin at 1.5 nF and 0.15 V (tt, ss_cold), 21.8% overshoot at ss_cold, 1.5 nF,
+    0.15 V, and 0.556 MHz UGF at 1 nF, tt, so none of the design targets for phase margin,
+    overshoot and UGF is met at every corner either. At the crossing of ss_cold with 1.32 V and
+    0.15 nF (crossings configuration) the power-up ends still and the local loop keeps
+    68.1 degrees but 9.7 dB of gain margin, against 10.4 dB with 2.6 pF. With the two earlier
+    attempts (Cp1 at 2.2 pF, which limit-cycled, and 2.6 pF, which misses at tt and ss_cold)
+    the row stays listed, and the design keeps 2.6 pF, since 2.45 pF closes no row or target
+    at every corner and gives up light-load margin where item 21 found the limit cycle. As a
+    share of each corner's own GBW the crossing is 1.10, 1.22 and 1.01 times at tt, ss_cold and
+    ff_hot, so no single Cp1 meets a fixed bound at both the slow and the fast end; a larger
+    floor current in ML while sourcing would raise the crossing there but also the light-load
+    crossing, which item 21 limits.
 24. **The model's first form settled 10 to 14% slower than the transistors** (a Python copy of
     the model's equations at tt and ss_cold, 1.5 nF, against the settle rows' records; scratch).
     A hard clamp on the dominant state's rate, at the large step's mean 20 to 80% slope, slewed
