@@ -83,7 +83,6 @@ build/model/flaramp_tt_1n.params: build/flaramp.gds
 	cp build/model/sim/spec/model/tt_cload_1n/flaramp_tt_1n.params $@
 
 model-long: $(MODEL_PARAMS)
-	@test -f "$(MODEL_PARAMS)" || { echo "missing: the model's parameter file $(MODEL_PARAMS)"; exit 1; }
 	python3 model/long_runs.py --params "$(MODEL_PARAMS)" --out build/model/long
 
 # The datasheet's runs on the extracted core and on the schematic, into build/datasheet, at 3

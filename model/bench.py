@@ -200,17 +200,15 @@ def run(env, fit_only=False):
     reference = (np.asarray(table.scale), np.asarray(table.real("v(out)")))
     params_path = os.path.join(folder, f"flaramp_{corner}_{cload_text}.params")
 
-    def writer(rise_of, fall_of):
-        def write(rate):
-            write_params(params_path, corner, cload, fitted, rise_of(rate), fall_of(rate), reach)
-            return params_path
-        return write
+    def with_rates(rise, fall):
+        write_params(params_path, corner, cload, fitted, rise, fall, reach)
+        return params_path
 
     rise0 = slopes["sr_rise_v_per_us"] * 1e6
     fall0 = slopes["sr_fall_v_per_us"] * 1e6
-    rise, rise_rms = fit_slew(writer(lambda r: r, lambda r: fall0), rise0, reference,
+    rise, rise_rms = fit_slew(lambda rate: with_rates(rate, fall0), rise0, reference,
                               RISE_WINDOW, folder)
-    fall, fall_rms = fit_slew(writer(lambda r: rise, lambda r: r), fall0, reference,
+    fall, fall_rms = fit_slew(lambda rate: with_rates(rise, rate), fall0, reference,
                               FALL_WINDOW, folder)
     write_params(params_path, corner, cload, fitted, rise, fall, reach)
 

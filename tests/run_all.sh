@@ -1,6 +1,6 @@
 #!/usr/bin/env bash
-# The project's test command (README: make test): the project's own tests, the drawn core and the
-# project's rules check on it, then `signoff run` on each configuration in signoff/ (each a check
+# The project's test command (README: make test): the drawn core and the project's rules check on
+# it, the project's own tests, then `signoff run` on each configuration in signoff/ (each a check
 # that passes when signoff's exit status is 0, i.e. SIGNOFF PASS, or SIGNOFF OPEN with everything
 # failing on the pending list), then the pending list, then one line "N passed, N failed". Only
 # SIGNOFF PASS is signed off.
@@ -23,13 +23,17 @@ else
   passed=0 failed=1
 fi
 
-echo "== signoff run signoff/flaramp_core.toml"
-if signoff run signoff/flaramp_core.toml; then
-  passed=$((passed + 1))
-else
-  echo "signoff run signoff/flaramp_core.toml failed (its last line above is the verdict)"
-  failed=$((failed + 1))
-fi
+signoff_check() {
+  echo "== signoff run $1"
+  if signoff run "$1"; then
+    passed=$((passed + 1))
+  else
+    echo "signoff run $1 failed (its last line above is the verdict)"
+    failed=$((failed + 1))
+  fi
+}
+
+signoff_check signoff/flaramp_core.toml
 
 echo "== the project's own tests"
 wait "$unit_pid"
@@ -44,15 +48,7 @@ else
   misses=0
 fi
 
-for config in signoff/flaramp.toml; do
-  echo "== signoff run $config"
-  if signoff run "$config"; then
-    passed=$((passed + 1))
-  else
-    echo "signoff run $config failed (its last line above is the verdict)"
-    failed=$((failed + 1))
-  fi
-done
+signoff_check signoff/flaramp.toml
 
 echo "== signoff/pending (what is not met or not built yet)"
 if [ -f signoff/pending ]; then
