@@ -2,12 +2,13 @@
 # Set-up (two commands): `sudo apt-get install -y --no-install-recommends make python3
 # python3-numpy patch git iverilog`
 # and `make tools`.
-# Main job: `make main`. Tests: `make test`.
+# Main job: `make main`. Tests: `make test`. The drawn core's LEF abstract: `make lef`.
+# The stability map, recorded outside CI: `make stability-map [JOBS=2]`.
 
 SIGNOFF ?= signoff
 CONFIG  := signoff/flaramp.toml
 
-.PHONY: tools main test unit lock layout rules layout-png crossings model-long datasheet-runs plots clean
+.PHONY: tools main test unit lock layout rules lef layout-png crossings model-long datasheet-runs plots stability-map clean
 
 # Checks that the tools and the kit that the benches need are there; fails if one is missing.
 tools:
@@ -61,6 +62,14 @@ layout:
 rules: layout
 	$(PYTHON) layout/rules.py build/flaramp.gds
 
+# The LEF abstract of the drawn core, build/flaramp.lef, from the flat .mag: every port a pin on
+# its own metal, the rest under OBS.
+lef: layout
+	rm -f build/flaramp.lef
+	cd build && magic -dnull -noconsole -rcfile $(MAGICRC) ../layout/lef.tcl \
+	  </dev/null >flaramp.lef.log 2>&1 || { tail -5 flaramp.lef.log; exit 1; }
+	test -s build/flaramp.lef
+
 # The layout plot of the documents, doc/plots/layout.png, drawn by KLayout from the GDS.
 layout-png: layout
 	klayout -zz -r layout/plot_layout.py -rd gds=build/flaramp.gds -rd png=doc/plots/layout.png
@@ -93,6 +102,26 @@ datasheet-runs:
 plots:
 	@python3 -c "import matplotlib" 2>/dev/null || python3 -m pip install matplotlib
 	python3 scripts/plots.py
+
+# The stability map on the extracted core: phase margin and the power-up's still end over the
+# ramp line's resistance (the ladder of benches/line.inc) and the load, at tt and ss_cold, into
+# build/stability_map/map.md and doc/plots/stability_map.png. A point that rings fails its run in
+# signoff, so signoff's status is left to the map, which fails on a missing or unparsed point.
+# 72 runs of about 1.5 CPU minutes each.
+JOBS        ?= 2
+MAP_CORNERS ?= tt,ss_cold
+MAP_RLINE   ?= 0,100,250,500,1000,2000
+MAP_CLOAD   ?= 100p,150p,300p,500p,1n,1.5n
+MAP_OUT     ?= build/stability_map
+MAP_PNG     ?= doc/plots/stability_map.png
+
+stability-map: layout
+	@python3 -c "import matplotlib" 2>/dev/null || python3 -m pip install matplotlib
+	$(SIGNOFF) sim $(CONFIG) map --corner $(MAP_CORNERS) --at rline=$(MAP_RLINE) \
+	  --at cload=$(MAP_CLOAD) -j $(JOBS) --out $(MAP_OUT)/sim || \
+	  echo "signoff sim exited $$?; the map gives each point's state"
+	python3 scripts/stability_map.py --run $(MAP_OUT)/sim --corners $(MAP_CORNERS) \
+	  --rline $(MAP_RLINE) --cload $(MAP_CLOAD) --md $(MAP_OUT)/map.md --png $(MAP_PNG)
 
 clean:
 	rm -rf build

@@ -1,9 +1,9 @@
 #!/usr/bin/env bash
-# The project's test command (README: make test): the drawn core and the project's rules check on
-# it, the project's own tests, then `signoff run` on each configuration in signoff/ (each a check
-# that passes when signoff's exit status is 0, i.e. SIGNOFF PASS, or SIGNOFF OPEN with everything
-# failing on the pending list), then the pending list, then one line "N passed, N failed". Only
-# SIGNOFF PASS is signed off.
+# The project's test command (README: make test): the drawn core, its LEF and the project's rules
+# check on it, the project's own tests, then `signoff run` on each configuration in signoff/ (each a
+# check that passes when signoff's exit status is 0, i.e. SIGNOFF PASS, or SIGNOFF OPEN with
+# everything failing on the pending list), then the pending list, then one line "N passed, N
+# failed". Only SIGNOFF PASS is signed off.
 set -u
 cd "$(dirname "$0")/.."
 summary=$(mktemp)
@@ -15,11 +15,11 @@ trap 'rm -f "$summary" "$unit_log"' EXIT
 python3 tests/run_tests.py "$summary" > "$unit_log" 2>&1 &
 unit_pid=$!
 
-echo "== make rules (the drawn core, then LU.b and wide-metal spacing on it)"
-if make rules; then
+echo "== make rules lef (the drawn core, then LU.b and wide-metal spacing on it, and its LEF)"
+if make rules lef; then
   passed=1 failed=0
 else
-  echo "the layout or the project's rules check failed"
+  echo "the layout, the project's rules check or the LEF failed"
   passed=0 failed=1
 fi
 
