@@ -16,7 +16,9 @@ Steps, each in $SIGNOFF_DIR:
    the multiplier's pair);
 2. benches/slew.sp at the load: the large steps 0.15 <-> 0.5 V and the output's reach
    (scripts/slew.py), then the model's slew each way fitted to them (fit_slew);
-3. the parameter file flaramp_CORNER_CLOAD.params (offset taken as zero);
+3. the parameter file flaramp_CORNER_CLOAD.params (offset taken as zero), which
+   model/run_model.py checks and writes as the model's defparams to flaramp_params.svh before
+   each model run;
 4. benches/settle.sp at the load (0.175 to 0.475 V) on the transistors, and the model on the
    same step in Icarus (model/run_model.py), each timed by scripts/settle.py.
 Prints settle_error_pct = 100 |t_model / t_transistors - 1|, both settling times, the model's own
@@ -225,8 +227,9 @@ def run(env, fit_only=False):
 
     return [
         note,
-        f"# parameters in {params_path}; slew fitted to {rise_rms * 1e3:.3g} mV rising and "
-        f"{fall_rms * 1e3:.3g} mV falling rms",
+        f"# parameters in {params_path}, as defparams in "
+        f"{os.path.join(folder, run_model.INCLUDE)}; slew fitted to {rise_rms * 1e3:.3g} mV "
+        f"rising and {fall_rms * 1e3:.3g} mV falling rms",
         wrdata.figure("settle_error_pct", abs(model / transistors - 1) * 100),
         wrdata.figure("model_settle_us", model),
         wrdata.figure("tran_settle_us", transistors),

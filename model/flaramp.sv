@@ -1,5 +1,27 @@
 // Timed real-number model of the flaramp unity-gain ramp buffer.
-module flaramp (
+module flaramp #(
+  // The defaults are the model bench's fit of the drawn core at typical into 1.5 nF.
+
+  // TRANSFER FUNCTION
+  parameter real A0_DB    = 88.6,    // dB
+  parameter real F_PD     = 26.6,    // Hz, dominant pole
+  parameter real F_Z      = 1.97e6,  // Hz, the ECMC's left-half-plane zero
+  parameter real F_U      = 0.395e6, // Hz, local loop's crossing
+  parameter real F_P3     = 13.4e6,  // Hz, multiplier's pole pair
+  parameter real ZETA_P3  = 0.76,
+
+  // LARGE SIGNAL
+  parameter real SR_RISE  = 0.19e6,  // V/s
+  parameter real SR_FALL  = 0.092e6, // V/s
+  parameter real VOUT_MIN = 0.0023,  // V, the output stage's reach
+  parameter real VOUT_MAX = 0.979,   // V
+  parameter real VOS      = 0.0,     // V, input offset
+
+  // SET LABEL
+  // Only reported, to name the corner and load that the figures were fitted at.
+  parameter string CORNER = "tt",
+  parameter real   CLOAD  = 1.5e-9   // F
+) (
   input  real VDD,
   input  real VSS,
   input  real INP,
@@ -20,22 +42,25 @@ module flaramp (
   localparam real VDD_START = 1.0;   // V, the bias is taken to run from here
   localparam real PI = 3.14159265358979;
 
-  // PARAMETERS
-  string path;
-  string corner;
-  real   cload;                      // F, the load the set was extracted at
-  real   a0_db, f_pd, f_z, f_u, f_p3;
-  real   zeta_p3;
-  real   sr_rise, sr_fall;           // V/s
-  real   vout_min, vout_max, vos;    // V
+  // COEFFICIENTS
+  localparam real A0   = 10.0 ** (A0_DB / 20.0);
+  localparam real W_PD = 2.0 * PI * F_PD;
+  localparam real W_Z  = 2.0 * PI * F_Z;
+  localparam real W_U  = 2.0 * PI * F_U;
+  localparam real W_P3 = 2.0 * PI * F_P3;
 
-  // DERIVED
-  real a0, w_pd, w_z, w_u, w_p3;
-  real k_pd, k_u;                    // exact step factors, 1 - exp(-w*STEP)
-  real pair_a, pair_b, pair_c;       // trapezoidal step of the pair
+  // exact step of a first-order section, 1 - exp(-w*STEP)
+  localparam real K_PD = 1.0 - $exp(-W_PD * STEP);
+  localparam real K_U  = 1.0 - $exp(-W_U * STEP);
+
+  // v_p3'' = W_P3^2 (v_z - v_p3) - 2 ZETA_P3 W_P3 v_p3', both ends of the step averaged
+  localparam real HALF   = STEP / 2.0;
+  localparam real PAIR_A = 1.0 + HALF * 2.0 * ZETA_P3 * W_P3 + HALF * HALF * W_P3 * W_P3;
+  localparam real PAIR_B = 1.0 - HALF * 2.0 * ZETA_P3 * W_P3 - HALF * HALF * W_P3 * W_P3;
+  localparam real PAIR_C = HALF * W_P3 * W_P3;
 
   // STATES
-  // OUT = A(s) (INP - INN + vos), clamped to [vout_min, vout_max], with
+  // OUT = A(s) (INP - INN + VOS), clamped to [VOUT_MIN, VOUT_MAX], with
   // A(s) = A0 (1 + s/wz) / ((1 + s/wpd) (1 + s/wu) (1 + 2 zeta s/wp3 + s^2/wp3^2))
   real v_pd;                         // dominant pole, the integrator that sets GBW
   real v_u;                          // local loop's crossing
@@ -46,179 +71,6 @@ module flaramp (
   function automatic real clamp(input real value, input real low, input real high);
     return value < low ? low : (value > high ? high : value);
   endfunction
-
-  // PARAMETER FILE
-  function automatic bit is_digit(input byte c);
-    return c >= "0" && c <= "9";
-  endfunction
-
-  function automatic bit is_space(input byte c);
-    return c == " " || c == 8'd9 || c == 8'd10 || c == 8'd13;  // Icarus reads "\r" as "r"
-  endfunction
-
-  // A plain decimal number with an optional exponent, nothing before or after it.
-  function automatic bit is_number(input string text);
-    int i, digits;
-    i = 0;
-    if (i < text.len() && (text[i] == "+" || text[i] == "-")) i++;
-    digits = 0;
-    while (i < text.len() && is_digit(text[i])) begin
-      i++;
-      digits++;
-    end
-    if (i < text.len() && text[i] == ".") begin
-      i++;
-      while (i < text.len() && is_digit(text[i])) begin
-        i++;
-        digits++;
-      end
-    end
-    if (digits == 0) return 0;
-    if (i < text.len() && (text[i] == "e" || text[i] == "E")) begin
-      i++;
-      if (i < text.len() && (text[i] == "+" || text[i] == "-")) i++;
-      digits = 0;
-      while (i < text.len() && is_digit(text[i])) begin
-        i++;
-        digits++;
-      end
-      if (digits == 0) return 0;
-    end
-    return i == text.len();
-  endfunction
-
-  function automatic bit is_word(input string text);
-    byte c;
-    if (text.len() == 0) return 0;
-    for (int i = 0; i < text.len(); i++) begin
-      c = text[i];
-      if (!(is_digit(c) || (c >= "a" && c <= "z") || (c >= "A" && c <= "Z") || c == "_"))
-        return 0;
-    end
-    return 1;
-  endfunction
-
-  // The index-th whitespace-separated word of a line, or "" past the last one.
-  function automatic string word(input string line, input int index);
-    int i, start, count;
-    i = 0;
-    count = 0;
-    while (i < line.len()) begin
-      while (i < line.len() && is_space(line[i])) i++;
-      if (i >= line.len()) break;
-      start = i;
-      while (i < line.len() && !is_space(line[i])) i++;
-      if (count == index) return line.substr(start, i - 1);
-      count++;
-    end
-    return "";
-  endfunction
-
-  localparam int KEYS = 13;
-
-  function automatic string key_name(input int index);
-    case (index)
-      0:  return "corner";
-      1:  return "cload_f";
-      2:  return "a0_db";
-      3:  return "fpd_hz";
-      4:  return "fz_hz";
-      5:  return "fu_hz";
-      6:  return "fp3_hz";
-      7:  return "zeta_p3";
-      8:  return "sr_rise_v_per_s";
-      9:  return "sr_fall_v_per_s";
-      10: return "vout_min_v";
-      11: return "vout_max_v";
-      12: return "vos_v";
-      default: return "";
-    endcase
-  endfunction
-
-  task automatic read_parameters();
-    int    fd, number, index;
-    string line, name, text;
-    real   value [KEYS];
-    int    seen [KEYS];
-
-    if (!$value$plusargs("flaramp_params=%s", path))
-      $fatal(1, "flaramp: no parameter file given (+flaramp_params=PATH)");
-    fd = $fopen(path, "r");
-    if (fd == 0) $fatal(1, "flaramp: %s: cannot open the parameter file", path);
-    for (int k = 0; k < KEYS; k++) seen[k] = 0;
-
-    number = 0;
-    while ($fgets(line, fd) > 0) begin
-      number++;
-      name = word(line, 0);
-      if (name == "" || name[0] == "#") continue;
-      text = word(line, 1);
-      if (text == "") $fatal(1, "flaramp: %s:%0d: '%s' has no value", path, number, name);
-      if (word(line, 2) != "")
-        $fatal(1, "flaramp: %s:%0d: more than a name and a value", path, number);
-      index = -1;
-      for (int k = 0; k < KEYS; k++)
-        if (key_name(k) == name) index = k;
-      if (index < 0) $fatal(1, "flaramp: %s:%0d: unknown name '%s'", path, number, name);
-      if (seen[index] != 0)
-        $fatal(1, "flaramp: %s:%0d: '%s' given again (first on line %0d)", path, number, name,
-               seen[index]);
-      seen[index] = number;
-      if (index == 0) begin
-        if (!is_word(text))
-          $fatal(1, "flaramp: %s:%0d: corner '%s' is not a word", path, number, text);
-        corner = text;
-      end else begin
-        if (!is_number(text))
-          $fatal(1, "flaramp: %s:%0d: %s: not a number: '%s'", path, number, name, text);
-        value[index] = text.atoreal();
-        // Every value but the offset and the lower clamp must be positive.
-        if (index != 10 && index != 12 && !(value[index] > 0.0))
-          $fatal(1, "flaramp: %s:%0d: %s must be positive, got %s", path, number, name, text);
-      end
-    end
-    $fclose(fd);
-    for (int k = 0; k < KEYS; k++)
-      if (seen[k] == 0) $fatal(1, "flaramp: %s: '%s' is missing", path, key_name(k));
-
-    cload    = value[1];
-    a0_db    = value[2];
-    f_pd     = value[3];
-    f_z      = value[4];
-    f_u      = value[5];
-    f_p3     = value[6];
-    zeta_p3  = value[7];
-    sr_rise  = value[8];
-    sr_fall  = value[9];
-    vout_min = value[10];
-    vout_max = value[11];
-    vos      = value[12];
-    if (!(vout_max > vout_min))
-      $fatal(1, "flaramp: %s: vout_max_v (%g) must lie above vout_min_v (%g)", path, vout_max,
-             vout_min);
-    $display("flaramp: parameters from %s: corner %s, cload_f %g, a0_db %g, ", path, corner,
-             cload, a0_db, "fpd_hz %g, fz_hz %g, fu_hz %g, fp3_hz %g, zeta_p3 %g, ", f_pd, f_z,
-             f_u, f_p3, zeta_p3, "sr_rise_v_per_s %g, sr_fall_v_per_s %g, ", sr_rise, sr_fall,
-             "vout_min_v %g, vout_max_v %g, vos_v %g", vout_min, vout_max, vos);
-  endtask
-
-  // COEFFICIENTS
-  task automatic derive();
-    real half;
-    a0   = 10.0 ** (a0_db / 20.0);
-    w_pd = 2.0 * PI * f_pd;
-    w_z  = 2.0 * PI * f_z;
-    w_u  = 2.0 * PI * f_u;
-    w_p3 = 2.0 * PI * f_p3;
-    k_pd = 1.0 - $exp(-w_pd * STEP);
-    k_u  = 1.0 - $exp(-w_u * STEP);
-
-    // v_p3'' = w_p3^2 (v_z - v_p3) - 2 zeta w_p3 v_p3', both ends of the step averaged
-    half   = STEP / 2.0;
-    pair_a = 1.0 + half * 2.0 * zeta_p3 * w_p3 + half * half * w_p3 * w_p3;
-    pair_b = 1.0 - half * 2.0 * zeta_p3 * w_p3 - half * half * w_p3 * w_p3;
-    pair_c = half * w_p3 * w_p3;
-  endtask
 
   // ONE STEP
   task automatic step();
@@ -240,7 +92,7 @@ module flaramp (
     // so this step only sets the states and the loop runs from the next one.
     if (!running) begin
       running = 1;
-      v_pd  = clamp(a0 / (1.0 + a0) * (INP + vos), vout_min, vout_max);
+      v_pd  = clamp(A0 / (1.0 + A0) * (INP + VOS), VOUT_MIN, VOUT_MAX);
       v_u   = v_pd;
       v_z   = v_pd;
       v_p3  = v_pd;
@@ -253,30 +105,40 @@ module flaramp (
     // INN is the output of the previous step, since the loop is closed through a real net.
     // The first stage's current saturates as the input pair's does, as a tanh of the error
     // over the range that gives the slew rate of its direction at GBW, so the rate of v_pd
-    // approaches +sr_rise or -sr_fall. Only this state integrates, so it alone can wind up and
+    // approaches +SR_RISE or -SR_FALL. Only this state integrates, so it alone can wind up and
     // it alone is clamped. The later sections have unity DC gain and follow it back.
-    error = INP - INN + vos;
-    range = (error >= 0.0 ? sr_rise : sr_fall) / (a0 * w_pd);
-    rise  = k_pd * (a0 * range * $tanh(error / range) - v_pd);
-    v_pd  = clamp(v_pd + rise, vout_min, vout_max);
+    error = INP - INN + VOS;
+    range = (error >= 0.0 ? SR_RISE : SR_FALL) / (A0 * W_PD);
+    rise  = K_PD * (A0 * range * $tanh(error / range) - v_pd);
+    v_pd  = clamp(v_pd + rise, VOUT_MIN, VOUT_MAX);
 
     // Zero and local loop's pole
     // (1 + s/wz) / (1 + s/wu) = wu/wz + (1 - wu/wz) / (1 + s/wu)
-    v_u      = v_u + k_u * (v_pd - v_u);
-    zero_out = v_u + w_u / w_z * (v_pd - v_u);
+    v_u      = v_u + K_U * (v_pd - v_u);
+    zero_out = v_u + W_U / W_Z * (v_pd - v_u);
 
     // Pole pair
-    rate  = (pair_b * dv_p3 + pair_c * (v_z + zero_out - 2.0 * v_p3)) / pair_a;
+    rate  = (PAIR_B * dv_p3 + PAIR_C * (v_z + zero_out - 2.0 * v_p3)) / PAIR_A;
     v_p3  = v_p3 + STEP / 2.0 * (dv_p3 + rate);
     dv_p3 = rate;
     v_z   = zero_out;
 
-    OUT <= clamp(v_p3, vout_min, vout_max);
+    OUT <= clamp(v_p3, VOUT_MIN, VOUT_MAX);
   endtask
 
   initial begin
-    read_parameters();
-    derive();
+    // A set given through #() has passed no parameter file's checks, so the figures that
+    // divide or set a time constant are checked here before the first step.
+    if (!(A0_DB > 0.0 && F_PD > 0.0 && F_Z > 0.0 && F_U > 0.0 && F_P3 > 0.0 && ZETA_P3 > 0.0
+          && SR_RISE > 0.0 && SR_FALL > 0.0 && VOUT_MAX > 0.0 && CLOAD > 0.0))
+      $fatal(1, "flaramp %m: every figure but VOUT_MIN and VOS must be positive");
+    if (!(VOUT_MAX > VOUT_MIN))
+      $fatal(1, "flaramp %m: VOUT_MAX (%g) must lie above VOUT_MIN (%g)", VOUT_MAX, VOUT_MIN);
+    $display("flaramp %m: CORNER %s, CLOAD %g, A0_DB %g, F_PD %g, F_Z %g, F_U %g, ", CORNER,
+             CLOAD, A0_DB, F_PD, F_Z, F_U, "F_P3 %g, ZETA_P3 %g, SR_RISE %g, SR_FALL %g, ", F_P3,
+             ZETA_P3, SR_RISE, SR_FALL, "VOUT_MIN %g, VOUT_MAX %g, VOS %g", VOUT_MIN, VOUT_MAX,
+             VOS);
+
     running = 0;
     forever begin
       step();

@@ -6,15 +6,18 @@ Usage:
                                --out DIR/NAME.dat [--work DIR] [--vstart V] [--vend V]
                                [--vdd V] [--tvdd S]
 
-The model and the testbench are compiled into the work folder (default: the output file's folder)
-and run there. The record is an ngspice wrdata file (time v(insrc) v(out)), one line a model step.
-The run fails (exit 1, message on stderr) when iverilog or vvp is missing, the compile or the
-run fails (the model stops with $fatal on a bad parameter file, and vvp then exits 1), the
-testbench's closing line is missing, or the record is not complete: a wrong header, a garbled
-line, or a number of points or a last time other than the closing line gives.
+The parameter file is checked by model/parameter_file.py and written as defparams to
+flaramp_params.svh in the work folder (default: the output file's folder), where the model and
+the testbench are compiled with it and run. The record is an ngspice wrdata file
+(time v(insrc) v(out)), one line a model step. The run fails (exit 1, message on stderr) when the
+parameter file is refused, iverilog or vvp is missing, the compile or the run fails, the figures
+that the model reports differ from the file's, the testbench's closing line is missing, or the
+record is not complete: a wrong header, a garbled line, or a number of points or a last time
+other than the closing line gives.
 """
 
 import argparse
+import math
 import os
 import re
 import shutil
@@ -26,12 +29,13 @@ ROOT = os.path.dirname(HERE)
 sys.path.insert(0, os.path.join(ROOT, "scripts"))
 
 import wrdata  # noqa: E402
+from parameter_file import FIGURES, INCLUDE, ParameterError, include_text, read  # noqa: E402
 
 SOURCES = [os.path.join(HERE, "flaramp.sv"), os.path.join(HERE, "tb_flaramp.sv")]
 STIMULI = ("settle", "ramp10", "frame", "ramp14", "slew")
 HEADER = ["time", "v(insrc)", "v(out)"]
 CLOSING = re.compile(r"^tb_flaramp: (\w+): (\d+) points from (\S+) to (\S+) s$", re.M)
-PARAMETERS = re.compile(r"^flaramp: parameters from .*?: (corner .*)$", re.M)
+REPORTED = re.compile(r"^flaramp \S+: (CORNER .*)$", re.M)
 
 
 class ModelError(Exception):
@@ -67,64 +71,85 @@ def check_record(path, points, t_first, t_last):
     return table
 
 
-def parameters(log):
-    """The parameter set that the model echoed, as a dict of strings."""
-    found = PARAMETERS.search(log)
-    if not found:
-        raise ModelError("the model did not report its parameters")
-    result = {}
-    for item in found.group(1).split(", "):
-        name, value = item.split(" ", 1)
-        result[name] = value
-    return result
+def check_reported(log, values):
+    """Compare the figures that the model reports (%g, 6 digits) with the parameter file's.
+
+    A defparam that went missing would leave the model on its default, so every figure is held
+    to the file's value.
+    """
+    found = REPORTED.findall(log)
+    if len(found) != 1:
+        raise ModelError(f"the model reported its parameters {len(found)} times, expected once")
+    reported = dict(item.split(" ", 1) for item in found[0].split(", "))
+    if reported.get("CORNER") != values["corner"]:
+        raise ModelError(f"the model ran corner {reported.get('CORNER')!r}, the parameter file "
+                         f"gives {values['corner']!r}")
+    for name, parameter in FIGURES:
+        try:
+            got = float(reported[parameter])
+        except (KeyError, ValueError):
+            raise ModelError(f"the model did not report {parameter}") from None
+        if not math.isclose(got, float(values[name]), rel_tol=1e-5):
+            raise ModelError(f"the model ran {parameter} = {reported[parameter]}, the parameter "
+                             f"file gives {name} {values[name]}")
 
 
 def run(params, stimulus, out, work=None, vstart=None, vend=None, vdd=None, tvdd=None):
-    """Compile and run; returns (Table, parameters dict); raises ModelError."""
+    """Compile and run; returns (Table, {parameter file's name: value text}); raises
+    ModelError."""
+    out = os.path.abspath(out)
+    work = os.path.abspath(work or os.path.dirname(out))
+    name = os.path.splitext(os.path.basename(out))[0]
+    image = os.path.join(work, f"{name}.vvp")
+    include = os.path.join(work, INCLUDE)
+    log_path = os.path.join(work, f"{name}.log")
+
+    # A record, image or set left from an earlier run must not pass for this one.
+    for path in (out, image, include):
+        if os.path.exists(path):
+            os.remove(path)
+
     if stimulus not in STIMULI:
         raise ModelError(f"unknown stimulus {stimulus!r} (one of {', '.join(STIMULI)})")
     if stimulus != "settle" and (vstart is not None or vend is not None):
         raise ModelError("--vstart and --vend belong to the settle stimulus only")
+    try:
+        values = read(params)
+    except ParameterError as exc:
+        raise ModelError(str(exc)) from None
     iverilog, vvp = tool("iverilog"), tool("vvp")
-    out = os.path.abspath(out)
-    work = os.path.abspath(work or os.path.dirname(out))
+
+    # The figures are the model's parameters, so every run compiles its own image.
     os.makedirs(work, exist_ok=True)
     os.makedirs(os.path.dirname(out), exist_ok=True)
-    name = os.path.splitext(os.path.basename(out))[0]
-    image = os.path.join(work, f"{name}.vvp")
-    log_path = os.path.join(work, f"{name}.log")
+    with open(include, "w", encoding="utf-8") as handle:
+        handle.write(include_text(values, os.path.abspath(params)))
+    compile_command = [iverilog, "-g2012", "-s", "tb_flaramp", "-I", work, "-o", image, *SOURCES]
+    compiled = subprocess.run(compile_command, capture_output=True, text=True, check=False,
+                              cwd=work)
+    if compiled.returncode != 0:
+        if os.path.exists(image):
+            os.remove(image)
+        raise ModelError(f"iverilog failed (exit {compiled.returncode}):\n"
+                         f"{compiled.stdout}{compiled.stderr}")
 
-    # A fit runs the same stimulus many times: compile again only when a source is newer.
-    if not (os.path.exists(image) and
-            os.path.getmtime(image) >= max(os.path.getmtime(path) for path in SOURCES)):
-        compiled = subprocess.run([iverilog, "-g2012", "-s", "tb_flaramp", "-o", image,
-                                   *SOURCES], capture_output=True, text=True, check=False)
-        if compiled.returncode != 0:
-            if os.path.exists(image):
-                os.remove(image)
-            raise ModelError(f"iverilog failed (exit {compiled.returncode}):\n"
-                             f"{compiled.stdout}{compiled.stderr}")
-
-    # A record left from an earlier run must not pass for this one.
-    if os.path.exists(out):
-        os.remove(out)
-    command = [vvp, "-n", image, f"+flaramp_params={os.path.abspath(params)}",
-               f"+stimulus={stimulus}", f"+out={out}"]
+    command = [vvp, "-n", image, f"+stimulus={stimulus}", f"+out={out}"]
     for flag, value in (("vstart", vstart), ("vend", vend), ("vdd", vdd), ("tvdd", tvdd)):
         if value is not None:
             command.append(f"+{flag}={value!r}")
     ran = subprocess.run(command, capture_output=True, text=True, check=False, cwd=work)
     log = ran.stdout + ran.stderr
     with open(log_path, "w", encoding="utf-8") as handle:
-        handle.write(" ".join(command) + "\n" + log)
+        handle.write(" ".join(compile_command) + "\n" + " ".join(command) + "\n" + log)
     if ran.returncode != 0:
         raise ModelError(f"vvp failed (exit {ran.returncode}), log {log_path}:\n{log.strip()}")
     closing = CLOSING.findall(ran.stdout)
     if len(closing) != 1 or closing[0][0] != stimulus:
         raise ModelError(f"the testbench did not finish the {stimulus} run, log {log_path}")
     _, points, t_first, t_last = closing[0]
+    check_reported(ran.stdout, values)
     table = check_record(out, int(points), float(t_first), float(t_last))
-    return table, parameters(ran.stdout)
+    return table, values
 
 
 def main(argv):

@@ -13,6 +13,11 @@ module tb_flaramp;
 
   flaramp dut (.VDD(vdd), .VSS(vss), .INP(insrc), .INN(out), .OUT(out));
 
+  // PARAMETER SET
+  // The defparams of dut's figures, generated into the run folder by model/run_model.py from a
+  // parameter file. The compile fails without it rather than run the model's defaults.
+  `include "flaramp_params.svh"
+
   // SOURCE
   real pwl_time [POINTS];
   real pwl_level [POINTS];

@@ -1,0 +1,1 @@
+// Test input: the model on its own defaults, no figure overridden

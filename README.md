@@ -140,11 +140,14 @@ at the three corners) is in the datasheet's tables, beside the extracted view an
 model/flaramp.sv steps the amplifier's transfer function every 1 ns in Icarus Verilog: DC gain,
 dominant pole, the ECMC's left-half-plane zero, the local loop's crossing as the first
 non-dominant pole and the multiplier's pole pair, with a slew rate for each direction (the input
-pair's tanh) and the output clamped to what the output stage reaches. Its parameter file, one
-set per corner and load, is written by the command bench `model` (model/bench.py): the loop gain
-at the load fitted by scripts/tfit.py, each slew rate fitted to the transistors' large steps,
-then the model and the transistors on the settle step, and settle_error_pct between their 1%
-settling times (the locked model row, at typical). The bench `modelfit` runs the loop fit alone
+pair's tanh) and the output clamped to what the output stage reaches. These figures are the
+module's parameters, which a chip's top sets through #(...). The command bench `model`
+(model/bench.py) writes them as a parameter file, one set per corner and load: the loop gain at
+the load fitted by scripts/tfit.py, each slew rate fitted to the transistors' large steps, then
+the model and the transistors on the settle step, and settle_error_pct between their 1%
+settling times (the locked model row, at typical). model/run_model.py checks the file
+(model/parameter_file.py) and compiles the testbench with it as a generated include of
+defparams in the run folder. The bench `modelfit` runs the loop fit alone
 and prints the model's phase margin, the row that the planted fault tests/faults/rb_three_bars.patch
 (Rb drawn three bars long) moves below 45 degrees. `make model-long` runs what is too long for the
 transistors: a frame of eight 10-bit ramps with resets and a 14-bit ramp, on a 1 nF set at
@@ -203,9 +206,9 @@ and the loop at 0.15, 1 and 1.5 nF, with their figures printed):
 
     make main
 
-The tests (`make rules` on the drawn core, `signoff run` on signoff/flaramp_core.toml with the
-project's own tests beside it, then `signoff run` on signoff/flaramp.toml, then the pending
-list, ending with a line "N passed, N failed"):
+The tests (`make rules` and `make lef` on the drawn core, `signoff run` on
+signoff/flaramp_core.toml with the project's own tests beside it, then `signoff run` on
+signoff/flaramp.toml, then the pending list, ending with a line "N passed, N failed"):
 
     make test
 
@@ -217,10 +220,12 @@ CI (`.ci/run`) installs what it uses and calls `make test`.
 cells/      one subcircuit a file: flaramp (top), fa_bias, fa_gm1, fa_gm2, fa_out
 layout/     flaramp.tcl (Magic, the whole core), extblock.py (adds EXTBlock over rppd),
             rules.py (LU.b and wide-metal spacing), plot_layout.py (doc/plots/layout.png)
+            lef.tcl (Magic, the LEF abstract build/flaramp.lef, make lef)
 benches/    plain ngspice decks: loop, local, supply, settle, step, offset, ramp, startup, bias,
             gm2dc, slew, and noise and psrr for the datasheet; line.inc (the ramp line)
 model/      flaramp.sv (the real-number model) and tb_flaramp.sv (its testbench), bench.py (the
-            model's command bench), run_model.py (Icarus runner), long_runs.py (make model-long)
+            model's command bench), run_model.py (Icarus runner), parameter_file.py (the
+            parameter file's checks and include), long_runs.py (make model-long)
 scripts/    measurement code (loop gain by Tian's probe, the transfer-function fit, settling,
             overshoot, slew, ramp INL, start-up time, noise, PSRR), polezero.py, deckgen.py, the
             results-table, datasheet-table and plot generators; each with tests in tests/

@@ -467,8 +467,24 @@ It steps, every 1 ns, the amplifier's transfer function from the reference lette
 - The output is clamped to the range that the output stage reaches, and below 1.0 V of supply
   the output rests at VSS.
 
-The parameters come from a file, one set per corner and load, that the model's command bench
-(model/bench.py, bench model) writes at each corner of the sign-off run. It fits the transfer
+The figures are the module's parameters, set through #(...) by a chip's top. Their defaults are
+the fit at typical into 1.5 nF.
+
+| parameter | unit | figure |
+|---|---|---|
+| A0_DB | dB | DC gain |
+| F_PD | Hz | dominant pole |
+| F_Z | Hz | the ECMC's left-half-plane zero |
+| F_U | Hz | local loop's crossing |
+| F_P3, ZETA_P3 | Hz, 1 | multiplier's pole pair and its damping |
+| SR_RISE, SR_FALL | V/s | slew rate of each direction |
+| VOUT_MIN, VOUT_MAX | V | the output stage's reach |
+| VOS | V | input offset |
+| CORNER, CLOAD | text, F | the corner and load of the fit, only reported |
+
+The model's command bench (model/bench.py, bench model) writes them at each corner of the
+sign-off run as a parameter file, one set per corner and load, which model/run_model.py checks
+and turns into a generated include of defparams for the testbench. The bench fits the transfer
 function to the loop gain at the load (bench loop), fits each direction's slew rate to the
 transistors' large steps (0.15 to 0.5 V and back, bench slew) by least squares of the model's
 own record, and takes the output's reach from the same run with the input driven to each rail.
