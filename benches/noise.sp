@@ -1,7 +1,9 @@
 flaramp noise: output noise density of the unity-gain buffer at {vout} into {cload}
-* Figures (scripts/noise.py): en_10_nv, en_1k_nv, en_100k_nv (nV/sqrt(Hz) at OUT) and
-* vn_rms_uv, the output noise integrated from 1 Hz to 10 MHz. ngspice's devices make no noise
-* in transient, so every figure is an estimate from .noise at the power-up's operating point.
+* Figures (scripts/noise.py): en_10_nv, en_1k_nv, en_100k_nv (nV/sqrt(Hz) at OUT),
+* vn_rms_uv and vn_1k_1m_uv, the output noise integrated from 1 Hz to 10 MHz and from 1 kHz to
+* 1 MHz, and each device group's share of the latter with its density at 1 kHz. ngspice's
+* devices make no noise in transient, so every figure is an estimate from .noise at the
+* power-up's operating point.
 * RIN is noiseless (noisy=0) so that the figures are the IP's own; its 1 kohm alone would add
 * 4 nV/sqrt(Hz).
 .param vdd=1.2 vout=0.3 cload=1n rline=0
@@ -71,6 +73,14 @@ else
    echo "vn_ngspice_uv = $&vn_ngspice_uv"
    setplot previous
    wrdata noise.dat onoise_spectrum inoise_spectrum
+
+   * device contributions
+   * The last argument makes .noise keep every device's and every generator's spectrum; they
+   * are many, so this second run spans only the band of the shares.
+   noise v(out) vin dec 20 1k 1meg 1
+   setplot previous
+   set filetype=ascii
+   write noise_devices.raw
   end
  end
 end

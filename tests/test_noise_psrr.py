@@ -7,6 +7,7 @@ import tempfile
 import unittest
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from test_noise_shares import write_raw  # noqa: E402
 from test_wrdata import figures, run_script, write_wrdata  # noqa: E402
 
 
@@ -39,6 +40,12 @@ class NoiseTest(Base):
         write_wrdata(self.path, "frequency", freq,
                      [(name, [density(f) for f in freq]),
                       ("inoise_spectrum", [density(f) for f in freq])])
+        # the input pair alone, on the sweep's own points from 1 kHz to 1 MHz
+        band = [f for f in freq if 1e3 * (1 - 1e-9) <= f <= 1e6 * (1 + 1e-9)]
+        values = [density(f) for f in band]
+        write_raw(os.path.join(self.tmp.name, "noise_devices.raw"), band,
+                  [("onoise_n.xdut.xgm1.xmi1.nsg13_lv_pmos", values),
+                   ("onoise_spectrum", values)])
 
     def test_white(self):
         self.write(lambda f: 100e-9)
@@ -61,6 +68,12 @@ class NoiseTest(Base):
         self.assertAlmostEqual(got["vn_rms_uv"] / (exact * 1e6), 1.0, delta=0.01)
         self.assertAlmostEqual(got["en_100k_nv"], 200 / math.sqrt(1 + (1e5 / fc) ** 2),
                                delta=1.0)
+
+    def test_band_of_the_shares(self):
+        self.write(lambda f: 1e-6 / math.sqrt(f))
+        got = self.run_ok("noise")
+        self.assertAlmostEqual(got["vn_1k_1m_uv"], math.sqrt(math.log(1e3)), delta=1e-4)
+        self.assertAlmostEqual(got["share_input_pair_pct"], 100.0, delta=1e-3)
 
     def test_narrow_band(self):
         self.write(lambda f: 100e-9)
