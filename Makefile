@@ -27,11 +27,21 @@ tools:
 	@$(SIGNOFF) validate signoff/flaramp_core.toml
 	@echo "tools: ngspice, signoff, python3 with numpy, patch, iverilog, magic, klayout and the kit are present"
 
-# The main job: the drawn core, extracted, at typical, from power-up: the 10-bit ramp into 1 nF
-# and the loop at 0.15, 1 and 1.5 nF, with their figures printed.
+# The main job: the drawn core, extracted, at typical: the loop at 0.15, 1 and 1.5 nF, the 10-bit
+# ramp into 1 nF and EN's wake-up into 1.5 nF, five runs side by side, then their short table.
+# The map bench is the loop deck with no rows, so each load is one run.
+MAIN := build/main
+
 main: layout
-	$(SIGNOFF) sim $(CONFIG) ramp --corner tt
-	$(SIGNOFF) sim $(CONFIG) loop --corner tt --at vout=0.3 --at cload=150p,1n,1.5n
+	rm -rf $(MAIN) && mkdir -p $(MAIN)
+	$(SIGNOFF) sim $(CONFIG) map --corner tt --at vout=0.3 --at cload=150p,1n,1.5n -j 3 \
+	  --out $(MAIN)/loop > $(MAIN)/loop.txt 2>&1 & \
+	$(SIGNOFF) sim $(CONFIG) ramp --corner tt --at cload=1n -j 1 \
+	  --out $(MAIN)/ramp > $(MAIN)/ramp.txt 2>&1 & \
+	$(SIGNOFF) sim $(CONFIG) powerdown --corner tt --at cload=1.5n --at vin=0.3 --at tlow=40u \
+	  --at ramp=0 -j 1 --out $(MAIN)/wake > $(MAIN)/wake.txt 2>&1 & \
+	wait
+	python3 scripts/main_table.py $(MAIN)/loop.txt $(MAIN)/ramp.txt $(MAIN)/wake.txt
 
 # The project's own tests, the sign-off run, the pending list, and "N passed, N failed".
 test:

@@ -26,7 +26,7 @@ VDD vdd 0 PWL(0 0 {tr_vdd} {vdd})
 VSS vss 0 0
 VIN insrc 0 {vout}
 RIN insrc inp 1k
-XDUT vdd vss inp out out out flaramp
+XDUT vdd vss inp out out out vdd flaramp
 .if (rline > 0)
 RLINE out line {rline}
 .else

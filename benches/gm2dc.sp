@@ -20,10 +20,10 @@ VV1 v1 0 {vdd-0.37}
 VV1MP v1mp 0 {vdd-0.37}
 VOUTA outa 0 {vout}
 VOUTB outb 0 {vout}
-XBIAS vdd vss NB NC PB PC fa_bias
+XBIAS vdd vss vdd ENB NB NC PB PC fa_bias
 XGM2 vdd vss v1 V2 R NB PB fa_gm2
-XOUTA vdd vss v1 V2 outa R NB fa_out
-XOUTB vdd vss v1mp V2 outb RB vss fa_out
+XOUTA vdd vss v1 V2 outa R NB vdd ENB fa_out
+XOUTB vdd vss v1mp V2 outb RB vss vdd ENB fa_out
 .csparam v1lo={vdd-0.6}
 .csparam v1hi={vdd-0.2}
 .control

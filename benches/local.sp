@@ -11,11 +11,11 @@ flaramp local: the multiplier's local loop, broken at OUTC (Cb's return) by Tian
 .param vdd=1.2 vout=0.3 cload=150p rline=0 iload=0
 .include ../cells/flaramp.spice
 .include line.inc
-VDD vdd 0 DC {vdd} PWL(0 0 10u {vdd})
+VDD vdd 0 DC {vdd} PWL(0 0 2u {vdd})
 VSS vss 0 0
 VIN insrc 0 DC {vout}
 RIN insrc inp 1k
-XDUT vdd vss inp out out cbo flaramp
+XDUT vdd vss inp out out cbo vdd flaramp
 VTIAN out cbo DC 0 AC 1
 ITIAN 0 out DC 0 AC 0
 .if (rline > 0)
@@ -32,19 +32,19 @@ set wr_singlescale
 set wr_vecnames
 set numdgt=12
 save v(out) v(cbo) i(vtian)
-tran 2n 40u 0 2n
-meas tran out_pp pp v(out) from=30u to=40u
-meas tran out_end find v(out) at=40u
+tran 2n 15u 0 2n
+meas tran out_pp pp v(out) from=11u to=15u
+meas tran out_end find v(out) at=15u
 set out_end_v = "$&out_end"
 set out_pp_v = "$&out_pp"
 
 alter @vdd[pwl] = [ 0 $&vdd_cs 1 $&vdd_cs ]
-optran 0 0 0 20n 40u 10u
+optran 0 0 0 20n 15u 2u
 op
 let op_gap = abs(v(out) - $out_end_v)
 echo "# operating point: v(out) = $&v(out) V; power-up end $out_end_v V"
 if $out_pp_v gt 5e-4
-  echo "# power-up did not settle: v(out) moved $out_pp_v V in its last 10 us; no loop data written"
+  echo "# power-up did not settle: v(out) moved $out_pp_v V in its last 4 us; no loop data written"
 else
  if op_gap gt 2e-5
   echo "# the AC operating point is not the power-up's end: no loop data written"

@@ -4,19 +4,20 @@ flaramp loop: loop gain, broken between OUT and INN by Tian's probe, DC loop clo
 * OUT. OUT drives {cload}, lumped when {rline} is 0 (every locked row), else spread along the
 * ramp line's RC ladder (line.inc) of total resistance {rline}; OUT sources {iload} at the
 * line's far end (0 but for the project's row that loads it with the ramp's current).
-* Operating point: first a transient power-up (VDD from 0 in 10 us), whose end must be still;
-* then VDD's ramp is replaced by its final value and each AC run takes its operating point from
-* ngspice's transient operating point with the supplies ramped (optran), which must land on the
-* power-up's end (v(out) within 20 uV). Otherwise no data is written and the run fails.
+* Operating point: first a transient power-up (VDD from 0 in 2 us, 15 us in all), whose last 4 us
+* must be still; then VDD's ramp is replaced by its final value and each AC run takes its
+* operating point from ngspice's transient operating point with the supplies ramped (optran),
+* which must land on the power-up's end (v(out) within 20 uV). Otherwise no data is written and
+* the run fails.
 * The power-up steps 2 ns at most: at 20 ns, gear damped a 30 MHz ring numerically and the
 * power-up looked still while OUT rang at 0.13 V peak to peak.
 .param vdd=1.2 vout=0.3 cload=1n rline=0 iload=0
 .include ../cells/flaramp.spice
-VDD vdd 0 DC {vdd} PWL(0 0 10u {vdd})
+VDD vdd 0 DC {vdd} PWL(0 0 2u {vdd})
 VSS vss 0 0
 VIN insrc 0 DC {vout}
 RIN insrc inp 1k
-XDUT vdd vss inp inn out out flaramp
+XDUT vdd vss inp inn out out vdd flaramp
 VTIAN out inn DC 0 AC 1
 ITIAN 0 out DC 0 AC 0
 .include line.inc
@@ -36,19 +37,19 @@ set wr_singlescale
 set wr_vecnames
 set numdgt=12
 save v(out) v(inn) i(vtian)
-tran 2n 40u 0 2n
-meas tran out_pp pp v(out) from=30u to=40u
-meas tran out_end find v(out) at=40u
+tran 2n 15u 0 2n
+meas tran out_pp pp v(out) from=11u to=15u
+meas tran out_end find v(out) at=15u
 set out_end_v = "$&out_end"
 set out_pp_v = "$&out_pp"
 
 alter @vdd[pwl] = [ 0 $&vdd_cs 1 $&vdd_cs ]
-optran 0 0 0 20n 40u 10u
+optran 0 0 0 20n 15u 2u
 op
 let op_gap = abs(v(out) - $out_end_v)
 echo "# operating point: v(out) = $&v(out) V; power-up end $out_end_v V"
 if $out_pp_v gt 5e-4
-  echo "# power-up did not settle: v(out) moved $out_pp_v V in its last 10 us; no loop data written"
+  echo "# power-up did not settle: v(out) moved $out_pp_v V in its last 4 us; no loop data written"
 else
  if op_gap gt 2e-5
   echo "# the AC operating point is not the power-up's end: no loop data written"

@@ -12,7 +12,7 @@ VDD vdd 0 DC {vdd} PWL(0 0 10u {vdd})
 VSS vss 0 0
 VIN insrc 0 DC {vout} AC 1
 RIN insrc inp 1k noisy=0
-XDUT vdd vss inp out out out flaramp
+XDUT vdd vss inp out out out vdd flaramp
 .if (rline > 0)
 RLINE out line {rline}
 .else

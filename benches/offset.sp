@@ -7,7 +7,7 @@ VDD vdd 0 PWL(0 0 10u {vdd})
 VSS vss 0 0
 VIN insrc 0 {vout}
 RIN insrc inp 1k
-XDUT vdd vss inp out out out flaramp
+XDUT vdd vss inp out out out vdd flaramp
 .include ../cells/flaramp.spice
 .if (rline > 0)
 RLINE out line {rline}

@@ -9,7 +9,7 @@ VDD vdd 0 DC {vdd} AC 1 PWL(0 0 10u {vdd})
 VSS vss 0 0
 VIN insrc 0 DC {vout} AC 0
 RIN insrc inp 1k
-XDUT vdd vss inp out out out flaramp
+XDUT vdd vss inp out out out vdd flaramp
 .if (rline > 0)
 RLINE out line {rline}
 .else

@@ -9,7 +9,7 @@ VDD vdd 0 PWL(0 0 10u {vdd})
 VSS vss 0 0
 VIN insrc 0 PWL(0 0.15 30u 0.15 30.01u 0.5 50u 0.5 50.01u 0.15 70u 0.15 70.01u {vdd} 85u {vdd} 85.01u 0)
 RIN insrc inp 1k
-XDUT vdd vss inp out out out flaramp
+XDUT vdd vss inp out out out vdd flaramp
 .include ../cells/flaramp.spice
 .if (rline > 0)
 RLINE out line {rline}

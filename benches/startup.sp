@@ -2,13 +2,15 @@ flaramp startup: from VDD at 90% to the output within 1% of a 0.3 V input
 * Figure (scripts/ready.py): t_ready_us.
 * VDD ramps from 0 to {vdd} in {tr_vdd}; the input is held at 0.3 V through 1 kohm from the
 * start; INN tied to OUT at the OUT pin; OUT drives {cload} through {rline} (0 here). The run
-* lasts the ramp plus 80 us.
+* lasts the ramp plus 80 us, in steps of a 200th of the ramp, at most 100 ns: with the 1 ms ramp
+* the output is ready before VDD reaches 90%, and 20 ns steps gave the same figure in five times
+* the time.
 .param vdd=1.2 tr_vdd=1u cload=1.5n rline=0
 VDD vdd 0 PWL(0 0 {tr_vdd} {vdd})
 VSS vss 0 0
 VIN insrc 0 0.3
 RIN insrc inp 1k
-XDUT vdd vss inp out out out flaramp
+XDUT vdd vss inp out out out vdd flaramp
 .include ../cells/flaramp.spice
 .if (rline > 0)
 RLINE out line {rline}
@@ -17,7 +19,7 @@ VLINE out line 0
 .endif
 CL line 0 {cload}
 .csparam tstop_cs={tr_vdd+80u}
-.csparam tmax_cs={min(tr_vdd/200, 20n)}
+.csparam tmax_cs={min(tr_vdd/200, 100n)}
 .control
 set num_threads=1
 set wr_singlescale

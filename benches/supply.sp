@@ -12,7 +12,7 @@ VDD vdd 0 PWL(0 0 10u {vdd})
 VSS vss 0 0
 VIN insrc 0 {vout}
 RIN insrc inp 1k
-XDUT vdd vss inp out out out flaramp
+XDUT vdd vss inp out out out vdd flaramp
 .if (rline > 0)
 RLINE out line {rline}
 .else
@@ -22,7 +22,7 @@ CL line 0 {cload}
 EV1 v1copy 0 xdut.v1 0 1
 EOUT outcopy 0 out 0 1
 EVDD vddcopy 0 vdd 0 1
-XSENSE vddcopy vss v1copy vss outsense rsense vss fa_out
+XSENSE vddcopy vss v1copy vss outsense rsense vss vddcopy vss fa_out
 VSENSE outsense outcopy 0
 .tran 20n 60u
 .control

@@ -13,7 +13,7 @@ XMSR FR NB VSS VSS sg13_lv_nmos w=14u l=3u ng=28
 XMCL Y NC FL VSS sg13_lv_nmos w=24u l=2u ng=2
 XMCR V1 NC FR VSS sg13_lv_nmos w=24u l=2u ng=2
 * TOP MIRROR WITH THE MULTIPLIER
-* 12 uA for Gmb near 0.22 mS; short and 7 um2, since M8's gate sets the pole pair at Y
+* 12 uA for Gmb near 0.22 mS; l = 0.35u, since a shorter M8 costs DC gain at ff_hot
 XM7 D7 X VDD VDD sg13_lv_pmos w=20u l=0.35u ng=4
 XM8 D8 Y VDD VDD sg13_lv_pmos w=20u l=0.35u ng=4
 * 8 NB units at each drain take 4.7 uA past the cascodes, for output resistance at V1
@@ -23,12 +23,14 @@ XMBR D8 NB VSS VSS sg13_lv_nmos w=4u l=3u ng=8
 XM7C Y PC D7 VDD sg13_lv_pmos w=24u l=0.5u ng=4
 XM8C V1 PC D8 VDD sg13_lv_pmos w=24u l=0.5u ng=4
 * ECMC
-* Rb about 100 kohm: Gmb*Rb near 23, Cm = (Gmb*Rb - 1)*Cb near 33 pF
-XRB Y X VSS rppd w=0.5u l=39u b=4
-* Cb 1.5 pF in two plates, each under the generator's 30 um side
+* Rb about 61 kohm: Gmb*Rb near 13.5, Cm = (Gmb*Rb - 1)*Cb near 38 pF
+XRB Y X VSS rppd w=0.5u l=23.5u b=4
+* Cb 3 pF in four plates: twice the old Cb at half the Rb damps the multiplier's pole pair
 XCB1 X OUT cap_cmim w=22.4u l=22.4u
 XCB2 X OUT cap_cmim w=22.4u l=22.4u
-* Cp1 2.6 pF sets the local loop's crossing, about 5 MHz at 0.15 nF
-XCP1A VDD V1 cap_cmim w=28.5u l=30u
-XCP1B VDD V1 cap_cmim w=28.5u l=30u
+XCB3 X OUT cap_cmim w=22.4u l=22.4u
+XCB4 X OUT cap_cmim w=22.4u l=22.4u
+* Cp1 2.3 pF sets the local loop's crossing, about 6 MHz at 0.15 nF and 0.5 MHz at 1.5 nF
+XCP1A VDD V1 cap_cmim w=28.5u l=27u
+XCP1B VDD V1 cap_cmim w=28.5u l=27u
 .ends fa_gm1

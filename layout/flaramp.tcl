@@ -62,8 +62,15 @@ proc via {x y low high {pad {0.3 0.3}}} {
     }
 }
 
-proc pin {name layer x y} {
-    rect $layer [- $x 0.1] [- $y 0.1] [+ $x 0.1] [+ $y 0.1]
+# A port labelled on a 0.2 um square at x y, or on the whole of a strap {x1 y1 x2 y2}, which
+# then becomes the pin of the LEF abstract.
+proc pin {name layer args} {
+    if {[llength $args] == 4} {
+        rect $layer {*}$args
+    } else {
+        lassign $args x y
+        rect $layer [- $x 0.1] [- $y 0.1] [+ $x 0.1] [+ $y 0.1]
+    }
     label $name c $layer
     port make
 }
@@ -314,15 +321,16 @@ proc row_gate {name end {high 3}} {
 
 # TRACKS
 
-# Metal 4 tracks shared by the sinks, the NMOS band and the PMOS band, as x from the bands'
-# left edge. NB (sinks and NMOS band) and VDD_LEFT (PMOS band) share an x. A and A2, PB and
-# PB2 carry one net on either side of a jog; FL2 and FR2 bring the input pair's drains up to
-# the sinks.
+# Metal 4 tracks shared by the sinks, fa_gm2's tail, the NMOS band and the PMOS band, as x
+# from the bands' left edge. NB (sinks, tail and NMOS band) and VDD_LEFT (PMOS band) share an
+# x. A and A2, PB and PB2 carry one net on either side of a jog; FL2 and FR2 bring the input
+# pair's drains up to the sinks. EN and ENB rise from the power-down row of fa_bias to the
+# switches on V1, V2 and OUT.
 set band_x 1.0
 array set track {
-    NB -0.45 VDD_LEFT -0.45 R 0.15 A2 2.86 FR 4.3 OUT 6.0 V2 8.6 OUT2 10.12 PB 12.36
-    FL 14.2 Y 16.55 NC 21.88 X 23.2 D7 23.9 V1 27.27 D8 30.4 PC 31.91 PB2 33.36 VDD 35.0
-    VSS 43.0 A 44.15 CS 45.0 FL2 46.4 SQ 49.67 FR2 62.32
+    NB -0.45 VDD_LEFT -0.45 R 0.15 A2 2.72 FR 4.3 OUT 6.0 ENB 7.3 V2 8.6 OUT2 10.12
+    PB 12.36 FL 14.2 Y 16.55 EN 20.2 NC 21.88 X 23.2 D7 23.9 V1 27.27 D8 30.4 PC 31.91
+    PB2 33.36 VDD 35.0 VSS 43.0 A 44.15 CS 45.0 FL2 46.4 SQ 49.67 FR2 62.32
 }
 
 proc track_x {net} {
@@ -348,8 +356,12 @@ proc jog {from to y} {
 # Rs is five straight bars joined in metal 1: the match merges them into the schematic's bent
 # resistor. The extracted netlist lacks the four bends, 1.7% of the length, and adds eight
 # heads; at tt the extracted block draws 0.6% more supply current than the schematic.
+# The power-down switches stand in a row of their own above the VDD rail, PMOS (gates up) on
+# that rail and NMOS (gates down) under the sinks' bottom rail, each with its drain strip on
+# the metal 4 column of the net that it pulls. EN runs between the two rows in metal 1.
 # Returns the points where the block's nets can be reached: net {layer x y}, the bias
-# voltages at the top of their metal 4 columns and VSS_HIGH on the VSS column.
+# voltages at the top of their metal 4 columns, VSS_HIGH on the VSS column, EN's port and
+# the foot of the EN and ENB columns, and the y of the sinks' bottom rail.
 proc draw_bias {x y} {
     origin $x $y
     set width 60.6
@@ -363,7 +375,11 @@ proc draw_bias {x y} {
     set well_bottom 23.2
     set row_p 27.0          ;# PMOS units, MS3, MP7A, MP7B
     set vdd_tap 31.0
-    set well_top 31.8
+    set row_pd_p 32.1       ;# power-down PMOS, gates up
+    set well_top 32.95
+    set nb_jog 33.4         ;# NB's jog to the sinks' gate track
+    set gate_pd_n 33.98     ;# gate contacts of the power-down NMOS, gates down
+    set top 35.8            ;# the sinks' bottom rail
 
     # DEVICES
     mos XMN1 sg13_lv_nmos 1.0 $row_n 10 2 1           ;# w=10u l=2u ng=1
@@ -453,10 +469,8 @@ proc draw_bias {x y} {
     wire m4 44.0 $vss_low 44.0 $vss_high
     via 44.0 $vss_low 1 4
     via 44.0 $vss_high 1 4
-    set ms2_vss [strip XMS2D 1]
-    strip_via XMS2D 1 $row_s
-    wire m3 $ms2_vss $row_s $ms2_vss $vss_high
-    via $ms2_vss $vss_high 1 3
+    set ms2p_x [strip XMS2D 1]
+    strip_via XMS2D 1 $row_s 4
 
     # NB
     set nb_y [+ $row_n 1.5]
@@ -469,7 +483,7 @@ proc draw_bias {x y} {
     set nb_x [strip XMP5 1]
     wire m3 $nb_x $nb_y [gate_x XMN7 0] $nb_y
     via $nb_x $nb_y 3 4
-    wire m4 $nb_x $nb_y $nb_x $drain_y
+    wire m4 $nb_x $nb_y $nb_x [+ $gate_pd_n 0.72]
 
     # NC
     set nc_y [+ $row_n 3.2]
@@ -530,7 +544,7 @@ proc draw_bias {x y} {
     wire m3 [strip XMS2A 0] $row_s [strip XMS2A 0] $chain_y
     wire m3 [strip XMS2A 0] $chain_y $s_x $chain_y
     via $s_x $chain_y 3 4
-    wire m4 $s_x $chain_y $s_x $drain_y
+    wire m4 $s_x $chain_y $s_x $row_pd_p
     via $s_x $s_y 3 4
     gate_via XMS3 0 bottom
     wire m3 $s_x $s_y [gate_x XMS3 0] $s_y
@@ -550,19 +564,63 @@ proc draw_bias {x y} {
     wire m3 [strip XMS1 0] $vdd_y [strip XMS1 0] $vdd_tap
     via [strip XMS1 0] $vdd_tap 1 3
 
+    # POWER-DOWN
+    # EN's complement comes from XMENIP and XMENIN, whose drains meet on the ENB column.
+    set enb_x 8.3
+    set en_x 21.2
+    foreach {name net drain_x} [list XMENS S $s_x XMENIP ENB $enb_x XMENPB PB $pb_x \
+        XMENPC PC $pc_x] {
+        row $name sg13_lv_pmos [- $drain_x 0.97] $row_pd_p 1 0.13 [list VDD $net] \
+            lines [list $net $row_pd_p] rail [list VDD $vdd_tap]       ;# w=1u l=0.13u
+        strip_via $name 1 $row_pd_p 4
+    }
+    foreach {name net drain_x w} [list XMENIN ENB $enb_x 0.5 XMENNB NB $nb_x 1 \
+        XMENNC NC $nc_x 1 XMENSD MS2P $ms2p_x 0.5] {
+        set centre [+ $gate_pd_n [/ $w 2.0] 0.22]
+        row $name sg13_lv_nmos [- $drain_x 0.66] $centre $w 0.13 [list VSS $net] \
+            gate bottom lines [list $net $centre] rail [list VSS $top]   ;# l=0.13u
+        strip_via $name 1 $centre 4
+    }
+    wire m4 $ms2p_x $row_s $ms2p_x [+ $gate_pd_n 0.47]
+
+    # EN AND ENB
+    # EN joins the PMOS gates and rises to XMENIN and XMENSD. ENB comes back from its column
+    # in metal 3 to the gates of XMENNB and XMENNC.
+    set en_y [gate_y XMENS top]
+    set en_port_x 2.0
+    wire m1 [- $en_port_x 0.15] $en_y [gate_x XMENSD 0] $en_y 0.21
+    foreach name {XMENIN XMENSD} {
+        wire m1 [gate_x $name 0] $en_y [gate_x $name 0] $gate_pd_n 0.21
+    }
+    via $en_port_x $en_y 1 3
+    wire m3 0.4 $en_y $en_port_x $en_y
+    via $en_x $en_y 1 4
+    wire m1 [gate_x XMENNB 0] $gate_pd_n [gate_x XMENNC 0] $gate_pd_n 0.21
+    set enb_y [- $top 0.5]
+    set enb_down 20.0
+    via $enb_down $gate_pd_n 1 3
+    wire m3 $enb_down $gate_pd_n $enb_down $enb_y 0.2
+    wire m3 $enb_x $enb_y $enb_down $enb_y 0.2
+    via $enb_x $enb_y 3 4
+    wire m4 $enb_x $row_pd_p $enb_x $enb_y
+
     set ports [dict create \
-        VDD [list m1 18.0 $vdd_tap] \
+        VDD [list m1 5.0 $vdd_tap] \
         VSS [list m1 30.0 $vss_low] \
         VSS_HIGH [list m4 44.0 $vss_high] \
         PB [list m4 $pb_x $drain_y] \
-        NB [list m4 $nb_x $drain_y] \
+        NB [list m4 $nb_x $nb_jog] \
         NC [list m4 $nc_x $drain_y] \
-        PC [list m4 $pc_x $pc_high]]
+        PC [list m4 $pc_x $pc_high] \
+        EN [list m3 0.4 $en_y] \
+        EN_COLUMN [list m4 $en_x $en_y] \
+        ENB [list m4 $enb_x $enb_y]]
     origin 0 0
     dict for {net place} $ports {
         lassign $place layer px py
         dict set ports $net [list $layer [+ $px $x] [+ $py $y]]
     }
+    dict set ports top [+ $top $y]
     return $ports
 }
 
@@ -788,35 +846,86 @@ proc draw_sinks {x y} {
     return $levels
 }
 
+# FA_GM2 TAIL
+
+# MTQ of cells/fa_gm2.spice, 27 NB units of 0.5/3 on SQ, in two rows that face each other
+# across the SQ line like a pair of sink rows: 14 fingers below and 13 above, the upper row
+# shifted by half a pitch. The rows lie between the sinks' top rail (y here) and a rail of
+# their own. Returns the y of the SQ line and of the top rail.
+proc draw_tail {x y} {
+    origin $x $y
+    set pitch 3.38
+    set height 3.44
+    set line_y 1.72
+    set gate_x -0.45
+
+    # ROWS
+    set gates {}
+    set ends {}
+    foreach name {XMTQ_1 XMTQ_2} fingers {14 13} gate {top bottom} centre {0.85 2.59} \
+        shift [list 0 [/ $pitch 2.0]] rail [list 0 $height] {
+        set nets VSS
+        for {set i 1} {$i <= $fingers} {incr i} {lappend nets [expr {$i % 2 ? "SQ" : "VSS"}]}
+        set drawn [row $name sg13_lv_nmos $shift $centre 0.5 3 $nets gate $gate \
+            lines [list SQ $line_y] rail [list VSS $rail]]     ;# 13.5/3 in 27 fingers
+        lappend ends [lindex [dict get $drawn SQ] 1]
+        set gate_y [gate_y $name $gate]
+        wire m1 $gate_x $gate_y [gate_x $name 0] $gate_y 0.21
+        lappend gates $gate_y
+    }
+    wire m1 $gate_x [lindex $gates 0] $gate_x [lindex $gates 1]
+    via $gate_x [/ [+ {*}$gates] 2.0] 1 4
+
+    # SQ
+    wire m3 [max {*}$ends] $line_y $::track(SQ) $line_y 0.2
+    via $::track(SQ) $line_y 3 4
+
+    # TIES
+    set width [+ [right XMTQ_1] 0.3]
+    ptap -0.8 [- $height 0.08] $width [+ $height 0.08]
+    wire m1 -0.8 $height $width $height 0.5
+
+    set levels [dict create SQ [absolute_y $line_y] top [absolute_y $height]]
+    origin 0 0
+    return $levels
+}
+
 # NMOS BAND
 
-# MNR (fa_out's reference sink), MQ and MQR on a lower row, gates up, and ML with M12 and
-# fa_gm2's tail MTQ on an upper row, gates down, between the sinks' top rail (y here) and a
-# rail of its own. M12 is ML's thirteenth finger, at its right end, so the two match and V2
-# stays inside the row. MQ and MQR sit under MTQ, on SQ. Returns the y where each track is
-# reached, and of the top rail.
+# MNR (fa_out's reference sink), the switches MENOUT and MENV2, MQR and MQ on a lower row,
+# gates up, and ML with M12 on an upper row, gates down, between the tail's top rail (y here)
+# and a rail of its own. M12 is three more fingers of ML's row at its left end, so the two
+# match and V2 stays beside its track. The switches stand under OUT's and V2's tracks, their
+# gates joined on the ENB column; MQ sits beside MQR's end, on SQ and under the A track.
+# Returns the y where each track is reached, and of the top rail.
 proc draw_nmos_band {x y} {
     origin $x $y
     set top_rail 8.94
 
     # LOWER ROW
-    row XMNR sg13_lv_nmos 0 0.975 0.75 3 {R VSS} lines {R 0.975} rail {VSS 0}
-    row XMQ sg13_lv_nmos 44.0 2.6 1 0.5 {A SQ} lines {A 1.6 SQ 2.2}
-    row XMQR sg13_lv_nmos 46.0 2.6 1 0.5 {SQ VDD SQ VDD SQ VDD SQ VDD SQ VDD SQ VDD SQ} \
-        lines {SQ 2.2 VDD 2.8}
+    set r_y 0.55
+    row XMNR sg13_lv_nmos 0 0.975 0.75 3 {R VSS} lines [list R $r_y] rail {VSS 0}
+    set out_low 2.0
+    set v2_low 1.7
+    row XMENOUT sg13_lv_nmos [- $::track(OUT) 0.66] 1.6 2 0.13 {VSS OUT} \
+        lines [list OUT $out_low] rail {VSS 0}                  ;# w=2u l=0.13u
+    row XMENV2 sg13_lv_nmos [- $::track(V2) 0.66] 1.5 1 0.13 {VSS V2} \
+        lines [list V2 $v2_low] rail {VSS 0}                    ;# w=1u l=0.13u
+    set mqr_nets SQ
+    for {set i 0} {$i < 18} {incr i} {lappend mqr_nets VDD SQ}
+    set sq_y 1.3
+    set drain_y 1.9
+    row XMQR sg13_lv_nmos 10.0 1.6 1 0.5 $mqr_nets lines [list SQ $sq_y VDD $drain_y] ;# 36/0.5
+    row XMQ sg13_lv_nmos [- $::track(A) 1.03] 1.6 1 0.5 {SQ A SQ A} \
+        lines [list A $drain_y SQ $sq_y]                        ;# 3/0.5
 
     # UPPER ROW
     set ml_y 6.34
-    set ml_nets VSS
-    for {set i 0} {$i < 6} {incr i} {lappend ml_nets OUT VSS}
-    lappend ml_nets V2
-    row XML sg13_lv_nmos 0 $ml_y 4 2 $ml_nets gate bottom \
+    set ml_nets {V2 VSS V2}
+    for {set i 0} {$i < 6} {incr i} {lappend ml_nets VSS OUT}
+    lappend ml_nets VSS
+    row XML sg13_lv_nmos 2.5 $ml_y 4 2 $ml_nets gate bottom \
         lines [list OUT [+ $ml_y 1.0] V2 [- $ml_y 1.0]] rail [list VSS $top_rail]
-    set mtq_nets {}
-    for {set i 0} {$i < 5} {incr i} {lappend mtq_nets VSS SQ}
-    set sq_y 7.0
-    row XMTQ sg13_lv_nmos 33.0 [- $top_rail 0.85] 0.5 3 $mtq_nets gate bottom \
-        lines [list SQ $sq_y] rail [list VSS $top_rail]
 
     # TIES
     ptap -0.8 [- $top_rail 0.08] 63.9 [+ $top_rail 0.08]
@@ -824,48 +933,53 @@ proc draw_nmos_band {x y} {
 
     # NB
     row_gate XMNR left 4
-    set mtq_gate [row_gate XMTQ left 4]
-    wire m3 $::track(NB) $ml_y $mtq_gate $ml_y
-    via $::track(NB) $ml_y 3 4
-    via $mtq_gate $ml_y 3 4
-    wire m4 $mtq_gate $ml_y $mtq_gate [gate_y XMTQ bottom]
 
-    # V1, R AND VDD TO THE RIGHT
-    set v1_y 3.6
+    # ENB
+    set enb_x $::track(ENB)
+    set enb_y [gate_y XMENV2 top]
+    set enb_gates {}
+    foreach name {XMENOUT XMENV2} {
+        set gate_y [gate_y $name top]
+        wire m1 [gate_x $name 0] $gate_y $enb_x $gate_y 0.21
+        lappend enb_gates $gate_y
+    }
+    wire m1 $enb_x [min {*}$enb_gates] $enb_x [max {*}$enb_gates] 0.21
+    via $enb_x $enb_y 1 4
+
+    # R
+    set mqr_gate [row_gate XMQR left]
+    wire m3 $mqr_gate [gate_y XMQR top] $mqr_gate $r_y
+    wire m3 [strip XMNR 0] $r_y $mqr_gate $r_y
+
+    # V1 AND VDD
+    set v1_y 2.9
     set mq_gate [row_gate XMQ left]
     wire m3 $::track(V1) $v1_y $mq_gate $v1_y
     wire m3 $mq_gate $v1_y $mq_gate [gate_y XMQ top]
-    set mqr_gate [row_gate XMQR right 4]
-    wire m3 [strip XMNR 0] 0.975 $mqr_gate 0.975
-    via $mqr_gate 0.975 3 4
-    wire m4 $mqr_gate 0.975 $mqr_gate [gate_y XMQR top]
-    wire m3 $::track(VDD) 2.8 [strip XMQR 1] 2.8
-    via $::track(VDD) 2.8 3 4
+    via $::track(VDD) $drain_y 3 4
 
     # SQ AND A
-    wire m3 [strip XMQ 1] 2.2 [strip XMQR 0] 2.2
-    wire m3 [- [strip XMQ 0] 0.4] 1.6 [strip XMQ 0] 1.6
-    set mtq_sq [strip XMTQ 5]
-    via $::track(SQ) 2.2 3 4
-    via $mtq_sq $sq_y 3 4
-    wire m4 $::track(SQ) 2.2 $::track(SQ) $sq_y
-    wire m4 $::track(SQ) $sq_y $mtq_sq $sq_y
+    wire m3 [strip XMQR 36] $sq_y [strip XMQ 0] $sq_y 0.2
+    wire m3 [strip XMQ 2] $sq_y $::track(SQ) $sq_y 0.2
+    via $::track(SQ) $sq_y 3 4
 
     # V2
     set v2_y [- $ml_y 1.0]
-    set v2_gate [row_gate XML right]
-    wire m3 $v2_gate [gate_y XML bottom] $v2_gate $v2_y
-    wire m3 $::track(V2) $v2_y $v2_gate $v2_y
-    via $::track(V2) $v2_y 3 4
+    wire m3 [strip XML 2] $v2_y $::track(V2) $v2_y
+    gate_via XML 2 bottom 4
 
     # OUT
     set out_y [+ $ml_y 1.0]
-    wire m3 -0.6 $out_y [strip XML 1] $out_y
+    wire m3 -0.6 $out_y [strip XML 4] $out_y
     foreach track {OUT OUT2} {via $::track($track) $out_y 3 4}
 
-    foreach {net line_y} [list V1 $v1_y R 0.975 A 1.6] {via $::track($net) $line_y 3 4}
-    set levels [dict create top $top_rail NB $ml_y A 1.6 V1 $v1_y R 0.975 V2 $v2_y \
-        OUT $out_y]
+    foreach {net line_y} [list V1 $v1_y R $r_y A $drain_y V2 $v2_y] {
+        via $::track($net) $line_y 3 4
+    }
+    strip_via XMENOUT 1 $out_low 4
+    strip_via XMENV2 1 $v2_low 4
+    set levels [dict create top $top_rail NB [gate_y XMNR top] A $drain_y V1 $v1_y R $r_y \
+        V2 $v2_low OUT $out_low OUT2 $out_y ENB $enb_y SQ $sq_y]
     set levels [dict map {name level} $levels {absolute_y $level}]
     dict set levels OUT_X [absolute_x -0.6]
     origin 0 0
@@ -875,10 +989,11 @@ proc draw_nmos_band {x y} {
 # PMOS BAND
 
 # An n-well on VDD from a tap rail at y. On the left, fa_out's MP (gates up) faces MPR,
-# fa_gm2's MA and MB (XMAB, one row on A, MA its first finger) and MPF (gates down), above
-# ML. In the middle, M7/M8 in common centroid with their cascodes M7C and M8C above them; on
-# the right, the tail MT in four rows. The well stops above the left rows, and the NMOS
-# cascodes MCL and MCR stand in the substrate there, next to Y and V1.
+# fa_gm2's MA and MB (XMAB, one row on A, MA its first three fingers) and MPF (gates down),
+# above ML; the switch MENV1 ends MP's row, under the V1 line. In the middle, M7/M8 in common
+# centroid with their cascodes M7C and M8C above them; on the right, the tail MT in four
+# rows. The well stops above the left rows, save a notch for MPF's 6 um finger and its tap,
+# and the NMOS cascodes MCL and MCR stand in the substrate there, next to Y and V1.
 # Returns the y where each track is reached, of the rail and of the well's top.
 proc draw_pmos_band {x y} {
     origin $x $y
@@ -889,34 +1004,48 @@ proc draw_pmos_band {x y} {
     set mp_nets VDD
     for {set i 0} {$i < 6} {incr i} {lappend mp_nets OUT VDD}
     row XMP sg13_lv_pmos 0 1.1 1 1 $mp_nets lines {OUT 1.1} rail {VDD 0}
+    set v1_low [gate_y XMP top]
+    row XMENV1 sg13_lv_pmos 17.9 1.1 1 0.13 {VDD V1} lines [list V1 $v1_low] \
+        rail {VDD 0}                                                ;# w=1u l=0.13u
     set upper_rail 5.44
+    set mpf_rail 9.5
     row XMPR sg13_lv_pmos 0 3.34 1 1 {R VDD} gate bottom lines {R 3.34} \
         rail [list VDD $upper_rail]
-    row XMAB sg13_lv_pmos 3.0 3.34 1 0.5 {A VDD V2 VDD} gate bottom lines {A 3.34 V2 3.34} \
-        rail [list VDD $upper_rail]
-    row XMPF sg13_lv_pmos 7.3 3.84 2 2 {V2 VDD} gate bottom lines {V2 3.34} \
-        rail [list VDD $upper_rail]
-    ntap -0.5 [- $upper_rail 0.08] 11.2 [+ $upper_rail 0.08]
-    wire m1 -0.5 $upper_rail 11.2 $upper_rail 0.5
+    set ab_nets {A VDD A VDD}
+    for {set i 0} {$i < 3} {incr i} {lappend ab_nets V2 VDD}
+    row XMAB sg13_lv_pmos [- $::track(V2) 5.74] 3.34 1 0.5 $ab_nets gate bottom \
+        lines {A 3.34 V2 3.34} rail [list VDD $upper_rail]      ;# 3/0.5 and 6/0.5
+    row XMPF sg13_lv_pmos 12.2 5.84 6 2 {V2 VDD} gate bottom lines {V2 3.34} \
+        rail [list VDD $mpf_rail]                               ;# w=6u l=2u
+    ntap -0.5 [- $upper_rail 0.08] 11.8 [+ $upper_rail 0.08]
+    wire m1 -0.5 $upper_rail 11.95 $upper_rail 0.5
+    ntap 12.2 [- $mpf_rail 0.08] 15.5 [+ $mpf_rail 0.08]
+    wire m1 11.8 $mpf_rail 15.5 $mpf_rail 0.5
+    wire m1 11.95 $upper_rail 11.95 $mpf_rail
     foreach rail_y [list 0 $upper_rail] {via $::track(VDD_LEFT) $rail_y 1 4}
     wire m4 $::track(VDD_LEFT) 0 $::track(VDD_LEFT) $upper_rail
 
     # NMOS CASCODES
     # MCL and MCR keep the schematic's 12 um fingers: FL and FR sit where the NC replica puts
     # them only at that finger width (narrower fingers set them 20 to 30 mV lower).
-    set cascode_gate_y 8.0
+    set cascode_gate_y 10.8
     set nmos_cascode_y [+ $cascode_gate_y 6.22]
-    row XMCR sg13_lv_nmos 5.5 $nmos_cascode_y 12 2 {FR V1 FR} gate bottom lines {FR 11.0 V1 15.2}
-    row XMCL sg13_lv_nmos 11.46 $nmos_cascode_y 12 2 {FL Y FL} gate bottom lines {FL 11.0 Y 18.0}
+    set f_y [- $nmos_cascode_y 3.22]
+    set v1_y [+ $nmos_cascode_y 0.98]
+    set y_y [+ $nmos_cascode_y 3.78]
+    row XMCR sg13_lv_nmos 5.5 $nmos_cascode_y 12 2 {FR V1 FR} gate bottom \
+        lines [list FR $f_y V1 $v1_y]
+    row XMCL sg13_lv_nmos 11.46 $nmos_cascode_y 12 2 {FL Y FL} gate bottom \
+        lines [list FL $f_y Y $y_y]
     set nc_x [row_gate XMCL left]
     row_gate XMCR right
     wire m3 $nc_x $cascode_gate_y $::track(NC) $cascode_gate_y
     via $::track(NC) $cascode_gate_y 3 4
-    wire m3 $::track(FR) 11.0 [strip XMCR 0] 11.0
-    wire m3 [strip XMCR 1] 15.2 $::track(V1) 15.2
-    wire m3 [strip XMCL 1] 18.0 $::track(Y) 18.0
-    foreach {net line_y} {FR 11.0 FL 11.0 V1 15.2 Y 18.0} {via $::track($net) $line_y 3 4}
-    set cascode_tie 21.0
+    wire m3 $::track(FR) $f_y [strip XMCR 0] $f_y
+    wire m3 [strip XMCR 1] $v1_y $::track(V1) $v1_y
+    wire m3 [strip XMCL 1] $y_y $::track(Y) $y_y
+    foreach {net line_y} [list FR $f_y FL $f_y V1 $v1_y Y $y_y] {via $::track($net) $line_y 3 4}
+    set cascode_tie [+ $nmos_cascode_y 6.78]
     ptap -0.5 [- $cascode_tie 0.08] 18.0 [+ $cascode_tie 0.08]
     wire m1 -0.5 $cascode_tie 18.0 $cascode_tie 0.5
 
@@ -961,6 +1090,7 @@ proc draw_pmos_band {x y} {
     }
     wire m4 $::track(VDD) 0 $::track(VDD) [lindex $mt_rails end]
     nwell -0.9 -0.5 63.9 $left_well_top
+    nwell 11.6 $left_well_top 16.1 [+ $mpf_rail 0.6]
     nwell 21.3 -0.5 63.9 $well_top
 
     # R, A, V2
@@ -972,21 +1102,29 @@ proc draw_pmos_band {x y} {
     set ab_gate [row_gate XMAB left 4]
     wire m3 $ab_gate $row_gate_y $ab_gate 3.34
     wire m3 $ab_gate 3.34 [strip XMAB 0] 3.34
-    wire m3 [strip XMAB 2] 3.34 $::track(V2) 3.34
+    wire m3 [strip XMAB 8] 3.34 [strip XMPF 0] 3.34
     via $::track(V2) 3.34 3 4
 
     # PB
-    set mpf_gate [row_gate XMPF right]
+    set mpf_gate [row_gate XMPF left]
     wire m3 $mpf_gate $row_gate_y $::track(PB) $row_gate_y
     via $::track(PB) $row_gate_y 3 4
 
     # OUT AND V1
     foreach track {OUT OUT2} {via $::track($track) 1.1 3 4}
     set mp_gate [row_gate XMP right]
-    wire m3 $mp_gate [gate_y XMP top] $::track(V1) [gate_y XMP top]
-    via $::track(V1) [gate_y XMP top] 3 4
+    wire m3 $mp_gate $v1_low $::track(V1) $v1_low
+    via $::track(V1) $v1_low 3 4
     wire m3 $::track(V1) [+ $pmos_cascode_y 1.5] [strip XM8C 1] [+ $pmos_cascode_y 1.5]
     via $::track(V1) [+ $pmos_cascode_y 1.5] 3 4
+
+    # EN
+    # MENV1's gate leaves in metal 1 and drops below the V1 line to the EN column.
+    set en_x $::track(EN)
+    set en_y 1.0
+    wire m1 [gate_x XMENV1 0] $v1_low $en_x $v1_low 0.21
+    wire m1 $en_x $en_y $en_x $v1_low 0.21
+    via $en_x $en_y 1 4
 
     # Y, D7, D8, PC
     lassign [dict get $mirror b_gate] layer b_gate_x b_gate_y
@@ -1005,7 +1143,7 @@ proc draw_pmos_band {x y} {
     set levels [dict create rail 0 well_top $well_top cascode_tie $cascode_tie PB $row_gate_y \
         A $row_gate_y R 3.34 V2 3.34 OUT 1.1 CS [lindex $mt_centres end] \
         D7 [- $pmos_cascode_y 1.5] D8 [- $pmos_cascode_y 1.5] V1 [+ $pmos_cascode_y 1.5] PC $pc_y \
-        MT_GATE $mt_gate NC $cascode_gate_y FL 11.0 FR 11.0 Y $b_gate_y]
+        MT_GATE $mt_gate NC $cascode_gate_y FL $f_y FR $f_y Y $b_gate_y EN $en_y]
     set levels [dict map {name level} $levels {absolute_y $level}]
     dict set levels X [lindex [dict get $mirror a_gate_low] 2]
     origin 0 0
@@ -1019,7 +1157,7 @@ proc draw_pmos_band {x y} {
 # top bar's right end on a metal 3 line to its track and to Cb. A substrate tie runs above.
 proc draw_rb {x y} {
     origin $x $y
-    resistor XRB 0 0 0.5 39 5                 ;# w=0.5u l=39u b=4
+    resistor XRB 0 0 0.5 23.5 5               ;# w=0.5u l=23.5u b=4
     foreach {i side} {3 right 2 left 1 right 0 left} {
         lassign [bar_end XRB $i $side] x1 y1
         lassign [bar_end XRB [+ $i 1] $side] x2 y2
@@ -1049,8 +1187,7 @@ proc start_cell {name} {
 proc label_ports {ports order} {
     origin 0 0
     foreach net $order {
-        lassign [dict get $ports $net] layer x y
-        pin $net $layer $x $y
+        pin $net {*}[dict get $ports $net]
     }
 }
 
@@ -1075,19 +1212,19 @@ if {![info exists flaramp_procedures_only]} {
         set bias [draw_bias 0 0]
         # the input pair takes the free corner of fa_bias, under the sinks
         set pair [draw_pair XMI 45.5 8.2 72 1 8]      ;# MI1/MI2, 72/1, 8 fingers each
-        set sinks [draw_sinks $band_x 33.5]
-        set nmos [draw_nmos_band $band_x [dict get $sinks top]]
+        set sinks [draw_sinks $band_x [dict get $bias top]]
+        set tail [draw_tail $band_x [dict get $sinks top]]
+        set nmos [draw_nmos_band $band_x [dict get $tail top]]
         set pmos [draw_pmos_band $band_x [+ [dict get $nmos top] 1.6]]
         set rb [draw_rb [- [track_x Y] 0.15] [+ [dict get $pmos well_top] 0.8]]
 
         # BIAS NETS
-        # The bias columns of fa_bias carry on up at their own x; NB jogs below the sinks to
-        # the sinks' gate track and PB jogs above the NMOS band to MT's gate.
+        # The bias columns of fa_bias carry on up at their own x; NB jogs between the
+        # power-down rows to the sinks' gate track and PB jogs above the NMOS band to MT's gate.
         foreach net {NB NC PB PC} {
             lassign [dict get $bias $net] layer x($net) top($net)
         }
-        set nb_jog [- [dict get $sinks bottom] 1.0]
-        wire m4 $x(NB) $top(NB) $x(NB) $nb_jog
+        set nb_jog $top(NB)
         wire m3 [track_x NB] $nb_jog $x(NB) $nb_jog
         via [track_x NB] $nb_jog 3 4
         via $x(NB) $nb_jog 3 4
@@ -1099,6 +1236,10 @@ if {![info exists flaramp_procedures_only]} {
         jog PB PB2 $pb_jog
         column PB2 $pb_jog [dict get $pmos MT_GATE]
 
+        # POWER-DOWN
+        column EN [lindex [dict get $bias EN_COLUMN] 2] [dict get $pmos EN]
+        column ENB [lindex [dict get $bias ENB] 2] [dict get $nmos ENB]
+
         # SIGNAL TRACKS
         set pair_top [lindex [dict get $pair source] 2]
         column CS $pair_top [dict get $pmos CS]
@@ -1108,11 +1249,11 @@ if {![info exists flaramp_procedures_only]} {
         column FR [dict get $sinks FR] [dict get $pmos FR]
         column D7 [dict get $sinks D7] [dict get $pmos D7]
         column D8 [dict get $sinks D8] [dict get $pmos D8]
+        column SQ [dict get $tail SQ] [dict get $nmos SQ]
         column Y [dict get $pmos Y] [lindex [dict get $rb y] 1]
-        column V1 [dict get $nmos V1] [dict get $pmos V1]
         column X [dict get $pmos X] [lindex [dict get $rb x] 1]
         column OUT [dict get $nmos OUT] [dict get $pmos OUT]
-        column OUT2 [dict get $nmos OUT] [dict get $pmos OUT]
+        column OUT2 [dict get $nmos OUT2] [dict get $pmos OUT]
         column V2 [dict get $nmos V2] [dict get $pmos V2]
         column R [dict get $nmos R] [dict get $pmos R]
         set a_jog [+ [dict get $nmos top] 0.98]
@@ -1127,60 +1268,84 @@ if {![info exists flaramp_procedures_only]} {
         column VDD $vdd_y [dict get $pmos rail]
         lassign [dict get $bias VSS] layer vss_x vss_low
         lassign [dict get $bias VSS_HIGH] layer vss_x vss_high
-        set rails [list $vss_low $vss_high {*}[dict get $sinks rails] [dict get $nmos top] \
-            [dict get $rb tie]]
+        set rails [list $vss_low $vss_high {*}[dict get $sinks rails] [dict get $tail top] \
+            [dict get $nmos top] [dict get $rb tie]]
         foreach rail_y $rails {via [track_x VSS] $rail_y 1 4}
         column VSS $vss_high [dict get $rb tie]
 
-        # the tie above MCL and MCR reaches VSS through Rb's tie
+        # the tie above MCL and MCR reaches VSS through Rb's tie, which runs on to the VSS track
         set tie_y [dict get $rb tie]
         set tie_x [- [track_x VDD_LEFT] 0.1]
+        set tie_end [+ [track_x VSS] 0.3]
+        ptap [right XRB] [- $tie_y 0.08] $tie_end [+ $tie_y 0.08]
+        wire m1 [right XRB] $tie_y $tie_end $tie_y 0.5
         ptap $tie_x [- $tie_y 0.08] [+ [track_x Y] 0.2] [+ $tie_y 0.08]
         wire m1 $tie_x $tie_y [+ [track_x Y] 0.2] $tie_y 0.5
         wire m1 $tie_x [dict get $pmos cascode_tie] $tie_x $tie_y 0.5
 
         # CAPACITORS
-        # Cp1 lies over the sinks and the NMOS band, its bottom plate (V1) reached from the V1
-        # track and its top plates (VDD) joined in TopMetal1 and taken down to fa_bias's VDD
-        # rail at the left. Cb lies over the PMOS band and Rb; X rises to its top plates in
-        # the gap between them, and their bottom plates (OUTC) are joined in metal 5.
-        set cp1_y 25.8
-        set cb_y [- [dict get $rb tie] 23.35]
-        capacitor XCP1A 7.2 $cp1_y 28.5 30     ;# w=28.5u l=30u
-        capacitor XCP1B 37.8 $cp1_y 28.5 30    ;# w=28.5u l=30u
-        capacitor XCB1 14.0 $cb_y 22.4 22.4    ;# w=22.4u l=22.4u
-        capacitor XCB2 40.6 $cb_y 22.4 22.4    ;# w=22.4u l=22.4u
+        # Cb's four plates lie over the bands and Rb, two by two; X rises to their top plates
+        # in the gap between the columns, where TopMetal1 joins all four, and their bottom
+        # plates (OUTC) are joined in metal 5. Cp1 lies below them, over fa_bias, its bottom
+        # plate (V1) reached from the foot of the V1 track and its top plates (VDD) joined by
+        # the VDD strap in TopMetal1.
+        set cb_high [- [dict get $rb tie] 23.35]
+        set cb_low [- $cb_high 25.6]
+        set cp1_y [- $cb_low 30.2]
+        capacitor XCP1A 7.2 $cp1_y 28.5 27     ;# w=28.5u l=27u
+        capacitor XCP1B 37.8 $cp1_y 28.5 27    ;# w=28.5u l=27u
+        capacitor XCB1 14.0 $cb_low 22.4 22.4  ;# w=22.4u l=22.4u
+        capacitor XCB2 40.6 $cb_low 22.4 22.4  ;# w=22.4u l=22.4u
+        capacitor XCB3 14.0 $cb_high 22.4 22.4 ;# w=22.4u l=22.4u
+        capacitor XCB4 40.6 $cb_high 22.4 22.4 ;# w=22.4u l=22.4u
         rect m5 [right XCP1A] [bottom XCP1A] [left XCP1B] [top XCP1A]
-        wire m6 [- [right XCP1A] 1.0] [centre XCP1A] [+ [left XCP1B] 1.0] [centre XCP1A] 1.64
-        via [track_x V1] [+ [dict get $nmos V1] 4.0] 4 5
-        set vdd_cap_x 5.0
-        via $vdd_cap_x $vdd_y 1 6
-        wire m6 $vdd_cap_x $vdd_y [+ [left XCP1A] 1.8] $vdd_y 1.64
+        set v1_foot [- [top XCP1A] 0.3]
+        via [track_x V1] $v1_foot 4 5
+        column V1 $v1_foot [dict get $pmos V1]
 
         lassign [dict get $rb x] rb_x x_y
         set x_cap [/ [+ [right XCB1] [left XCB2]] 2.0]
         wire m3 [track_x X] $x_y $rb_x $x_y
         via [track_x X] $x_y 3 4
-        set bridge_y [- [top XCB1] 1.62]
-        wire m3 $x_cap $x_y $x_cap $bridge_y
-        via $x_cap $bridge_y 3 6
-        wire m6 [- [right XCB1] 1.0] $bridge_y [+ [left XCB2] 1.0] $bridge_y 1.64
-        wire m5 [right XCB1] [+ $cb_y 1.0] [left XCB2] [+ $cb_y 1.0] 1.0
+        via $x_cap $x_y 3 6
+        rect m6 [- [right XCB1] 1.0] [- [top XCB1] 3.0] [+ [left XCB2] 1.0] [+ $x_y 0.82]
+        foreach {left right} {XCB1 XCB2 XCB3 XCB4} {
+            wire m5 [right $left] [+ [bottom $left] 1.0] [left $right] [+ [bottom $left] 1.0] 1.0
+        }
+        wire m5 [+ [left XCB1] 1.0] [top XCB1] [+ [left XCB3] 1.0] [bottom XCB3] 1.0
 
         # PORTS
         # INN leaves the input pair's gate column below the pair, on metal 3 to the right edge
-        # beside INP.
+        # beside INP. VDD and VSS are TopMetal1 straps across the core: VDD joins Cp1's top
+        # plates at fa_bias's VDD rail, and VSS runs along the bottom edge over the lower VSS
+        # rail. OUTC leaves Cb's lower right plate on a metal 5 tab to the right edge.
         lassign [dict get $pair a_gate_low] layer inn_x inn_y
         set inn_edge [lindex [dict get $pair b_gate] 1]
         set inn_port_y [- $inn_y 2.0]
         wire m4 $inn_x $inn_y $inn_x $inn_port_y
         via $inn_x $inn_port_y 3 4
         wire m3 $inn_x $inn_port_y $inn_edge $inn_port_y
-        set ports [dict create VDD [dict get $bias VDD] VSS [dict get $bias VSS] \
+
+        set edge_left 0.0
+        set edge_right [right XCP1B]
+        set strap_half 0.82
+        via $vdd_x $vdd_y 1 6
+        set vss_strap 1.2
+        foreach stack_x [list [strip XMN1 1] 44.0] {
+            via $stack_x $vss_low 4 5
+            rect m5 [- $stack_x 0.41] [- $vss_low 0.15] [+ $stack_x 0.41] $vss_strap
+            via $stack_x $vss_strap 5 6
+        }
+        set outc_y [+ [bottom XCB2] 1.0]
+        set ports [dict create \
+            VDD [list m6 $edge_left [- $vdd_y $strap_half] $edge_right [+ $vdd_y $strap_half]] \
+            VSS [list m6 $edge_left [- $vss_strap $strap_half] $edge_right \
+                [+ $vss_strap $strap_half]] \
             INP [dict get $pair b_gate] INN [list m3 $inn_edge $inn_port_y] \
-            OUT [list m3 [dict get $nmos OUT_X] [dict get $nmos OUT]] \
-            OUTC [list m5 [- [right XCB2] 0.7] [+ $cb_y 1.0]]]
-        label_ports $ports {VDD VSS INP INN OUT OUTC}
+            OUT [list m3 [dict get $nmos OUT_X] [dict get $nmos OUT2]] \
+            OUTC [list m5 [right XCB2] [- $outc_y 0.5] $edge_right [+ $outc_y 0.5]] \
+            EN [dict get $bias EN]]
+        label_ports $ports {VDD VSS INP INN OUT OUTC EN}
         write_cell flaramp
     } message]} {
         puts stderr "flaramp.tcl: $message"

@@ -167,6 +167,7 @@ def loop_figures(fitted, ugf, pm):
         wrdata.figure("model_fu_mhz", fitted["fu_hz"] / 1e6),
         wrdata.figure("model_fp3_mhz", fitted["fp3_hz"] / 1e6),
         wrdata.figure("model_zeta_p3", fitted["zeta_p3"]),
+        wrdata.figure("model_fu_over_gbw", fitted["fu_hz"] / (fitted["a0"] * fitted["fpd_hz"])),
     ]
 
 

@@ -25,7 +25,7 @@ GROUPS = (
     ("bleeders", "bleeders MBL, MBR", r"xdut\.xgm1\.xmb[lr]"),
     ("pmos_cascodes", "PMOS cascodes M7C, M8C", r"xdut\.xgm1\.xm[78]c"),
     ("rb", "Rb", r"xdut\.xgm1\.xrb"),
-    ("mim_resistance", "series resistance of Cb and Cp1", r"xdut\.xgm1\.xc(b[12]|p1[ab])"),
+    ("mim_resistance", "series resistance of Cb and Cp1", r"xdut\.xgm1\.xc(b[1-4]|p1[ab])"),
     ("fa_gm2", "fa_gm2", r"xdut\.xgm2\.x(mq|mqr|mtq|ma|mb|mpf|m12)"),
     ("fa_out", "fa_out", r"xdut\.xout\.x(mp|ml|mpr|mnr)"),
     ("fa_bias", "fa_bias",

@@ -482,8 +482,10 @@ def measure(argv):
     parser.add_argument("--op", help="an ngspice log with the pz_ values (runs nothing)")
     parser.add_argument("--tian", help="the loop gain's Tian-probe data file, with --op")
     parser.add_argument("--cload", help="the load, with --op (e.g. 150p)")
+    parser.add_argument("--cell", default=GM1_CELL,
+                        help="fa_gm1's file, whose passives the record holds (default: the cell)")
     args = parser.parse_args(argv)
-    roles = passives()
+    roles = passives(args.cell)
     if args.op or args.tian or args.cload:
         if not (args.op and args.tian and args.cload):
             raise MeasureError("--op, --tian and --cload go together")

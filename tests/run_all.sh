@@ -49,6 +49,7 @@ else
 fi
 
 signoff_check signoff/flaramp.toml
+signoff_check signoff/flaramp_passives.toml
 
 echo "== signoff/pending (what is not met or not built yet)"
 if [ -f signoff/pending ]; then

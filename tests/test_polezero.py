@@ -17,6 +17,8 @@ from wrdata import MeasureError  # noqa: E402
 
 CASES = os.path.join(ROOT, "tests", "cases")
 RECORD = os.path.join(CASES, "pz_op_record.txt")
+# fa_gm1 as it was when the record was taken: two Cb plates
+RECORD_CELL = os.path.join(CASES, "pz_fa_gm1.spice")
 CONFIG = os.path.join(ROOT, "signoff", "flaramp.toml")
 
 # KNOWN ANSWER OF THE RECORD
@@ -114,7 +116,7 @@ class RecordTest(unittest.TestCase):
     def setUp(self):
         self.tmp = tempfile.TemporaryDirectory()
         self.addCleanup(self.tmp.cleanup)
-        self.roles = polezero.passives()
+        self.roles = polezero.passives(RECORD_CELL)
 
     def write(self, name, text):
         path = os.path.join(self.tmp.name, name)
@@ -130,11 +132,12 @@ class RecordTest(unittest.TestCase):
             self.assertLess(abs(ss[key] / value - 1), 1e-9, key)
 
     def test_passives_of_the_cell(self):
-        self.assertEqual([name for name, _ in self.roles["rb"]], ["xrb"])
-        self.assertEqual(len(self.roles["cb"]), 2)
-        self.assertEqual(len(self.roles["cp1"]), 2)
-        netlist = polezero.replica_netlist(self.roles)
-        for role in self.roles.values():
+        roles = polezero.passives()
+        self.assertEqual([name for name, _ in roles["rb"]], ["xrb"])
+        self.assertEqual(len(roles["cb"]), 4)
+        self.assertEqual(len(roles["cp1"]), 2)
+        netlist = polezero.replica_netlist(roles)
+        for role in roles.values():
             for _, params in role:
                 self.assertIn(params, netlist)
 
@@ -190,12 +193,13 @@ class ComparisonTest(unittest.TestCase):
                               HAND["zeta"])
 
     def run_ok(self, op, tian, cload):
-        code, out, err = run_script("polezero", "--op", op, "--tian", tian, "--cload", cload)
+        code, out, err = run_script("polezero", "--op", op, "--tian", tian, "--cload", cload,
+                                    "--cell", RECORD_CELL)
         self.assertEqual(code, 0, err)
         return figures(out)
 
     def run_fails(self, *args, env=None, pattern="."):
-        code, out, err = run_script("polezero", *args, env=env)
+        code, out, err = run_script("polezero", "--cell", RECORD_CELL, *args, env=env)
         self.assertNotEqual(code, 0, out)
         self.assertEqual(out, "")
         self.assertRegex(err, pattern)
