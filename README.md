@@ -5,18 +5,23 @@ on IHP SG13G2 (sg13_lv devices, rppd, cap_cmim). It drives 0.15 to 1.5 nF from a
 supply over an output range of 0.15 to 0.5 V, with a unity-gain bandwidth of at least 0.25 MHz
 into 1 nF, and stays stable across the whole load range with embedded capacitor-multiplier
 compensation (ECMC): the compensation capacitor is multiplied inside the first stage's top
-mirror, so no large passive is needed. There is no logic and no trim; the IP biases itself.
+mirror, so no large passive is needed. There is no trim; the IP biases itself, and a power-down
+input EN turns every branch off and restarts the bias through its own start-up.
 
 Every block is in transistors (hand-written SPICE), and the whole amplifier is drawn as one cell
-by a Magic Tcl script (layout/flaramp.tcl) from the kit's device generators: 0.0056 mm2, DRC
-clean in the kit's deck and matched by LVS. Every row of the sign-off but the pole-zero
+by a Magic Tcl script (layout/flaramp.tcl) from the kit's device generators: 0.0059 mm2, DRC
+clean in the kit's deck and matched by LVS, with a LEF abstract (`make lef`) that a floorplan
+places. Every row of the sign-off but the pole-zero
 comparison and one DC sweep of the second stage is judged on that cell's extracted netlist at
-the three corners. A timed real-number SystemVerilog model
+the three corners, and the phase margin, step and ramp rows also at the passives crossing (slow,
+cold, 1.08 V, best-case rppd and MIM), a corner of the project's own. A timed real-number
+SystemVerilog model
 (model/flaramp.sv) takes its parameters from the block benches at each corner, and a script
 compares the compensation's pole-zero equations with ngspice. The datasheet is
 [doc/datasheet.md](doc/datasheet.md); what is not met is in `signoff/pending`.
 
-The IP has no logic and no trim, so it has no logic bench, no OpenROAD flow and no logic fault.
+The buffer itself has no logic, so it has no logic bench, no OpenROAD flow and no logic fault;
+those come with the ramp generator in front of it, which is not built yet (signoff/pending).
 
 ## Block diagram
 
@@ -38,11 +43,11 @@ The IP has no logic and no trim, so it has no logic bench, no OpenROAD flow and 
 
 | cell | file | what it is |
 |---|---|---|
-| fa_bias | cells/fa_bias.spice | beta multiplier in weak inversion (K = 8, Rs about 150 kohm rppd, I0 about 0.5 uA), PMOS-sensed PMOS-injecting start-up, NB/PB units, replica cascode biases NC and PC |
-| fa_gm1 | cells/fa_gm1.spice | folded cascode, PMOS pair (12 uA tail) in its own well, sinks 14 uA; ECMC in the low-voltage-cascoded top mirror M7/M8 (Rb about 100 kohm from Y to X, Cb 1.5 pF from X to OUTC, Cm = (Gmb*Rb - 1)*Cb about 33 pF); bleeders at D7/D8; Cp1 2.6 pF on V1 |
-| fa_gm2 | cells/fa_gm2.spice | current-mirror second stage with the class-AB control: the NMOS pair MQ/MQR compares V1 with the output stage's reference R, MQ's current goes 1:2 into ML's mirror diode M12; a floor source keeps ML and V2 alive while OUT sources |
-| fa_out | cells/fa_out.spice | push-pull output: MP on V1 (12 x MPR), ML on V2 (12 x M12); its own reference MPR sets R, V1's rest level, so the quiescent current (9.4 uA at tt) is set by device ratios; ML's peak sink is 13 times its quiescent share |
-| flaramp | cells/flaramp.spice | the top, ports VDD VSS INP INN OUT OUTC; INN and OUTC (Cb's return) are joined to OUT at the IP's boundary |
+| fa_bias | cells/fa_bias.spice | beta multiplier in weak inversion (K = 8, Rs about 150 kohm rppd, I0 about 0.5 uA), PMOS-sensed PMOS-injecting start-up, NB/PB units, replica cascode biases NC and PC; EN's inverter and the switches that hold PB, PC and S at VDD and NB, NC at VSS while EN is low |
+| fa_gm1 | cells/fa_gm1.spice | folded cascode, PMOS pair (12 uA tail) in its own well, sinks 14 uA; ECMC in the low-voltage-cascoded top mirror M7/M8 (Rb about 61 kohm from Y to X, Cb 3 pF from X to OUTC, Cm = (Gmb*Rb - 1)*Cb about 38 pF); bleeders at D7/D8; Cp1 2.3 pF on V1 |
+| fa_gm2 | cells/fa_gm2.spice | current-mirror second stage with the class-AB control: the NMOS pair MQ/MQR compares V1 with the output stage's reference R, MQ's current goes 1:2 into ML's mirror diode M12, which runs at a quarter of ML's current so that V2's pole lies near 20 MHz; a floor source keeps ML and V2 alive while OUT sources |
+| fa_out | cells/fa_out.spice | push-pull output: MP on V1 (12 x MPR), ML on V2 (4 x M12); its own reference MPR sets R, V1's rest level, so the quiescent current (9.3 uA at tt) is set by device ratios; ML's peak sink is 13 times its quiescent share; the switches that hold V1 at VDD, V2 at VSS and pull OUT to VSS while EN is low |
+| flaramp | cells/flaramp.spice | the top, ports VDD VSS INP INN OUT OUTC EN; INN and OUTC (Cb's return) are joined to OUT at the IP's boundary |
 
 The top-level ports:
 
@@ -53,10 +58,15 @@ The top-level ports:
 | INN | feedback input, tied to OUT at the pin | |
 | OUT | ramp line driver | 0.15 to 0.5 V into 0.15 to 1.5 nF |
 | OUTC | Cb's return, tied to OUT at the pin | |
+| EN | power-down input, high to enable: CMOS levels, drives gates only | VSS to VDD |
+
+With EN low every bias branch is off, the start-up is held off, MP and ML are off and OUT is
+pulled to VSS through an NMOS switch; EN rising restarts the bias through the same start-up as a
+supply ramp.
 
 All cells are hand-written, with the reason for each size beside the device. The layout script
 is hand-written too; doc/plots/layout.png is generated from its GDS by layout/plot_layout.py.
-Design notes are in doc/: design_review.rst (the design review's findings R1-R23, and what
+Design notes are in doc/: design_review.rst (the design review's findings R1-R28, and what
 shows each), failures.md (each design failure met, with cause and fix) and crossings.md (the
 runs at the crossings of the specification's ranges).
 
@@ -157,28 +167,30 @@ The datasheet gives their figures.
 
 ## Drawn core
 
-The whole amplifier is one cell, drawn by layout/flaramp.tcl: 5558.7 um2 (signoff's area figure,
-flaramp.area_um2, in the run of signoff/flaramp_core.toml named in the results table), within
-the plan's 0.01 mm2. The input pair and M7/M8 are drawn in common-centroid with dummies, and
-the sinks and bleeders are interleaved NB units. The kit's DRC deck finds no error, LVS matches
-48 devices and 6 ports, and layout/rules.py (LU.b, the space beside wide metal) passes.
+The whole amplifier is one cell, drawn by layout/flaramp.tcl: 5946.4 um2 (67.55 by 88.03 um,
+signoff's area figure flaramp.area_um2 in the run of signoff/flaramp_core.toml named in the
+results table), within the plan's 0.01 mm2. The input pair and M7/M8 are drawn in
+common-centroid with dummies, and the sinks and bleeders are interleaved NB units. Cb's four
+plates lie over the transistor bands and Rb, Cp1's two over fa_bias. VDD and VSS are full-width
+TopMetal1 straps, EN, INP, INN and OUT are metal 3 pins at the block's edges and OUTC a metal 5
+tab, so that every pin of the LEF abstract (`make lef`, layout/lef.tcl) can be reached. The
+kit's DRC deck finds no error, LVS matches 61 devices and 7 ports, layout/rules.py (LU.b, the
+space beside wide metal) passes, and signoff's lef check passes on the abstract.
 
-The capacitance that extraction finds on the nets that decide the local loop at 0.15 nF,
-summed over every coupling (build/signoff/flaramp/netlists/flaramp.spice, the run named in the
-results table), against the estimated wire loads that the schematic carried before the layout:
+The capacitance that extraction finds on the nets that decide the local loop at 0.15 nF, summed
+over every coupling, for the layout of the commit named in the results table and for the
+layout before this rebalance (both extracted by Magic in the same way):
 
-| net | extracted | of which to VDD and VSS | estimate |
-|---|---|---|---|
-| X | 26.1 fF | 12.3 fF | 5 fF |
-| Y | 15.7 fF | 3.7 fF | 5 fF |
-| V1 | 92.3 fF | 32.0 fF | 5 fF |
-| V2 | 31.5 fF | 20.6 fF | none |
-| CS | 91.3 fF | 14.1 fF | 5 fF |
-| PB | 151.3 fF | 101.4 fF | 20 fF |
+| net | extracted | before |
+|---|---|---|
+| X | 35.0 fF | 26.2 fF |
+| Y | 15.8 fF | 15.7 fF |
+| V1 | 95.5 fF | 101.0 fF |
+| V2 | 34.1 fF | 31.5 fF |
+| OUTC | 94.3 fF | 41.6 fF |
 
-Every estimate was low. On V1 the extra 92 fF is 4% of Cp1, and on Y it is a tenth of the
-node's device capacitance, so the local loop's margin at 0.15 nF moves by a few degrees
-(70.2 degrees at tt on the schematic, 64.8 on the extracted core, bench local).
+X gains the coupling to OUTC at the edges of the two added Cb plates, which lies in parallel
+with Cb's 3 pF, and V2 the tripled MB and M12. EN and ENB carry 11.1 and 6.1 fF.
 
 ## Tools the project needs
 
@@ -188,7 +200,10 @@ node's device capacitance, so the local loop's margin at 0.15 nF moves by a few 
   line is the verdict, and only **SIGNOFF PASS** is signed off. SIGNOFF OPEN means everything
   that failed is on the pending list (signoff/pending).
   `signoff run signoff/flaramp_core.toml` runs DRC (the kit's KLayout deck), LVS (Magic and
-  Netgen) and the one row on the drawn core alone, and checks the planted layout fault.
+  Netgen), the lef check on the abstract and the one row on the drawn core alone, and checks
+  the planted layout fault. `signoff run signoff/flaramp_passives.toml` runs the phase margin,
+  step and ramp rows at the passives crossing, a corner of the project's own: in
+  signoff/flaramp.toml every row, the locked ones included, would run at such a corner.
 - ngspice 45 with the kit's OSDI models, the IHP SG13G2 kit under `$PDK_ROOT`, Magic, KLayout
   with its Python module, Icarus Verilog (iverilog, vvp) for the model, Python 3 with numpy,
   make, patch. `make plots` also needs matplotlib, which it installs from PyPI
@@ -201,14 +216,16 @@ Set-up, two commands:
     sudo apt-get install -y --no-install-recommends make python3 python3-numpy patch git iverilog
     make tools
 
-The main job (the drawn core, extracted, at typical, from power-up: the 10-bit ramp into 1 nF
-and the loop at 0.15, 1 and 1.5 nF, with their figures printed):
+The main job (the drawn core, extracted, at typical, from power-up: the loop at 0.15, 1 and
+1.5 nF, the 10-bit ramp into 1 nF and EN's wake-up into 1.5 nF, five runs side by side in under
+a minute on five cores, ending with a short table of their figures):
 
     make main
 
 The tests (`make rules` and `make lef` on the drawn core, `signoff run` on
 signoff/flaramp_core.toml with the project's own tests beside it, then `signoff run` on
-signoff/flaramp.toml, then the pending list, ending with a line "N passed, N failed"):
+signoff/flaramp.toml and on signoff/flaramp_passives.toml, then the pending list, ending with a
+line "N passed, N failed"):
 
     make test
 
@@ -222,26 +239,32 @@ layout/     flaramp.tcl (Magic, the whole core), extblock.py (adds EXTBlock over
             rules.py (LU.b and wide-metal spacing), plot_layout.py (doc/plots/layout.png)
             lef.tcl (Magic, the LEF abstract build/flaramp.lef, make lef)
 benches/    plain ngspice decks: loop, local, supply, settle, step, offset, ramp, startup, bias,
-            gm2dc, slew, and noise and psrr for the datasheet; line.inc (the ramp line)
+            gm2dc, slew, powerdown (EN), lightstep (limit cycles after large steps at light
+            load), and noise and psrr for the datasheet; line.inc (the ramp line)
 model/      flaramp.sv (the real-number model) and tb_flaramp.sv (its testbench), bench.py (the
             model's command bench), run_model.py (Icarus runner), parameter_file.py (the
             parameter file's checks and include), long_runs.py (make model-long)
 scripts/    measurement code (loop gain by Tian's probe, the transfer-function fit, settling,
-            overshoot, slew, ramp INL, start-up time, noise, PSRR), polezero.py, deckgen.py, the
-            results-table, datasheet-table and plot generators; each with tests in tests/
+            overshoot, slew, ramp INL, start-up time, noise and its shares by device group,
+            PSRR), polezero.py, deckgen.py, stability_map.py (make stability-map), the
+            main job's table, the results-table, datasheet-table and plot generators; each
+            with tests in tests/
 signoff/    flaramp.toml (kind models, on the drawn core), flaramp_core.toml (kind analog: DRC,
-            LVS, one row), flaramp.limits.toml (copy of the lock), pending
+            LVS, LEF, one row), flaramp_passives.toml (the passives corner's rows),
+            flaramp.limits.toml (copy of the lock), pending
 crossings/  the crossing corners' configuration and its runner (make crossings)
 tests/      the project's tests, cases/ (own inputs), faults/ (planted-bug patches)
 doc/        datasheet.md, design_review.rst, failures.md, crossings.md, plots/ (generated)
 ```
 
 The benches: every deck uses {vdd} and the parameters its rows set, declares {rline} = 0,
-senses INN and OUTC at the OUT pin, drives the input through 1 kohm with 10 ns edges, and
-takes its operating point from a transient power-up. A failed measure voids the run (no
+senses INN and OUTC at the OUT pin, drives the input through 1 kohm with 10 ns edges, ties EN
+to VDD (but `powerdown`, which drives it through 1 kohm with 10 ns edges), and takes its
+operating point from a transient power-up. A failed measure voids the run (no
 figure), never leaves an old value. The loop benches break the loop with Tian's
 double-injection probe; `local` puts the probe between OUT and OUTC, Cb's return, where the
 multiplier's local loop passes. With {rline} > 0 the loop benches spread {cload} along the
 ramp line's RC ladder. Every bench but `gm2dc` (which wires the blocks apart) instantiates
 the top cell and probes nets only, never devices, so it can run on an extracted netlist;
-`bias` reads its currents from sense copies of the devices outside the IP.
+`bias` reads its currents, `supply` the output stage's and `lightstep` GmT from sense copies of
+the devices outside the IP.

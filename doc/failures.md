@@ -192,3 +192,63 @@ named where they are used.
     "no data saved", and the rppd noise check's DC-only current source entered the transient
     operating point as 0 (0.03 ohm read). Fix: no save list in the noise deck; the source has a
     constant PWL, as the loop bench's load has.
+
+## The heavy end, the light end and power-down
+
+Scratch figures below come from plain ngspice runs of copies of the cells (schematic, the
+project's loop, local, step, ramp and settle decks, the transfer-function fit of
+scripts/tfit.py), at tt, ss_cold, ff_hot, the passives crossing (ss, -20 C, 1.08 V, best-case
+rppd and MIM) and the crossing of ss_cold with 1.32 V. "Heavy" is the phase margin at 1.5 nF and
+0.15 V, "local" the local loop's phase margin and gain margin at 0.15 nF.
+
+29. **V2's pole raised three times alone cut the light-load gain margin from 11.3 to 7.4 dB**
+    (tt; M12 at a quarter of ML's current, fa_gm2's tail and mirror scaled by three). Above V2's
+    pole GmT falls towards gm(MP), and that had attenuated the local loop at the multiplier's
+    pole pair (11 to 15 MHz), which is where its gain margin is set. The local phase margin rose
+    from 75 to 86 degrees. Kept, together with item 30.
+30. **Capacitance added on V2 (a lower V2 pole) bought 2 to 3 dB of light-load gain margin and
+    cost 2 to 5 degrees of heavy phase margin** (0.4 and 1.1 pF). Not adopted.
+31. **The multiplier's pole pair, damped: Cb doubled to 3 pF and Rb halved** (same Cm and zero):
+    light-load gain margin +4 dB, local phase margin -13 degrees, heavy -1.6 degrees. With V2's
+    pole raised (item 29) the two changes together leave the light end where it was, and Cp1
+    can come down for the heavy end. Adopted. With Cb at 2.25 pF instead the extracted-like
+    crossing of ss_cold with 1.32 V limit-cycled (no loop data written).
+32. **Shorter M7 and M8 (l = 0.25 and 0.18 um) improved both loops, but cost 0.7 and 1.9 dB of
+    DC gain at ff_hot** (79.4 dB at 0.15 V, 78.7 dB at 1.08 V, under the locked 80 dB). A
+    shorter M8 lowers the output resistance at V1 through D8. Reverted to 0.35 um; so did the
+    PMOS cascodes M7C and M8C at 16 um (local phase margin +3 to +5.6 degrees, DC gain -0.85 dB)
+    and at l = 1 um (DC gain +1.3 dB, local gain margin down to 2.6 dB at ff_hot).
+33. **A lower GBW (Cm and Cp1 both raised) gave 60 to 65 degrees at 1.5 nF, but the 10-bit ramp
+    into 1.5 nF at ss_cold rose to 0.44 to 0.46 mV.** The ramp's start transient still rings at
+    the window's start 1.46 us in, and its decay follows the heavy-load UGF, which is bounded by
+    the local loop's crossing there rather than by GBW: at ss_cold it must stay near 0.39 MHz
+    or more. Cp1 is therefore set between the ss_cold ramp (2.3 pF: 0.26 mV) and the local loop
+    at ff_hot (50.3 degrees at 0.15 nF).
+34. **A 14 uA tail with 15 uA sinks limit-cycled after a 300 mV step at 0.1 nF** (crossing of
+    ss_cold with 1.32 V, 6 to 7 mV peak to peak; bench lightstep). A fully steered pair left the
+    mirror 1 uA (design review R4), and GmT rose 3.9 times on the rising step instead of 1.4.
+    Sinks at 16 uA with smaller bleeders mended it but left DC gain at ff_hot and 1.08 V at
+    80.5 dB and the ramp at ss_cold at 0.34 mV. The tail stays at 12 uA.
+35. **A higher floor current in ML (MPF three and five times) improved the ramp at ss_cold and
+    the local loop, but DC gain at ff_hot and 1.08 V fell under 80 dB** (79.8 dB): the class-AB
+    control then rests with less current in MQ, which lowers V1-to-V2 gain at quiescent. With
+    the 14 uA tail it also limit-cycled at 0.1 nF. Not adopted.
+36. **The passives crossing stays the weakest case.** There GBW is 1.31 times that at tt and the
+    local loop's crossing 0.87 times: GBW goes as 1/(Rb*Cb) and both passives are low, while
+    the bias current, set by Rs, rises less than 1/Rs at slow and cold, so Gmb*Rb and GmT fall
+    behind. The crossing over GBW at 1.5 nF is 0.6 there against 0.8 to 1.0 elsewhere (rows
+    own_heavy_fu_gbw and the passives configuration); the design keeps the phase margin at
+    1.5 nF over 50 degrees there instead.
+37. **The light-load gain-margin rule of architecture section 6 is not met** (local loop 6.8 to
+    9.4 dB at 0.15 nF against 20*log10 of GmT's peak over its quiescent value, 3.0 to 3.9 times
+    on the falling 300 mV step, plus 6 dB, that is 15.6 to 17.8 dB). The class-AB output's
+    peak sink, which the ramp's reset needs (R5), raises GmT on every falling step, so no Cp1
+    meets the rule and the heavy-end rows at once. No limit cycle follows a 300 mV step at 0.1
+    and 0.15 nF at any corner or at the crossing of ss_cold with 1.32 V (bench lightstep, 2 ns
+    steps); the rule is printed against the gain margin (goal gm_rule_db) and listed.
+38. **Power-down: holding the start-up's sense node S at VDD turns on its pull-down chain**, so
+    one branch would draw current with EN low. Found in the power-down circuit's first draft by
+    reading its operating point, before any run; the planted fault powerdown_chain_unswitched
+    (the chain without its switch) shows the size: 254.5 nA with EN low at tt on the extracted
+    copy. Fix: an NMOS switch in series at the foot of the chain, off while EN is low (XMENSD);
+    52 nA at tt.
