@@ -7,7 +7,8 @@ import sys
 from pathlib import Path
 
 CORNERS = ["ss_cold_hi", "ff_hot_lo", "ss_cold_bp", "ff_hot_wp"]
-BENCHES = ["bias", "gm2dc", "loop", "local", "step", "settle", "ramp", "startup"]
+BENCHES = ["bias", "gm2dc", "loop", "local", "step", "settle", "ramp", "startup", "lightstep",
+           "powerdown"]
 ROW = re.compile(r"^row (\w+), (met|missed): (\S+) (\S+) \((.*?)\) at (\S+)(.*?)(;|$)")
 
 
