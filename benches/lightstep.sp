@@ -4,8 +4,8 @@ flaramp lightstep: 300 mV steps at light load, and whether OUT is still afterwar
 * step; gmt_peak, GmT's peak after the step over gmt_q; gm_rule_db = 20*log10(gmt_peak) + 6, the
 * local loop's gain margin that architecture section 6's rule asks for.
 * The whole IP from power-up (VDD from 0 in 2 us), the input held at 0.175 V ({dir} = 0) or
-* 0.475 V ({dir} = 1), stepping at 15 us to the other level with 10 ns edges through 1 kohm; INN
-* tied to OUT at the OUT pin; OUT drives {cload} through {rline} (0 here). The run lasts 30 us past
+* 0.475 V ({dir} = 1), stepping at 12 us to the other level with 10 ns edges through 1 kohm; INN
+* tied to OUT at the OUT pin; OUT drives {cload} through {rline} (0 here). The run lasts 20 us past
 * the step in steps of 2 ns at most, so that a ring of tens of MHz is not damped numerically.
 * GmT is read from sense copies of MP and ML outside the IP, kit devices of their size whose gates
 * follow V1 and V2 and whose drains follow OUT through unity-gain VCVS; only nets are probed, so
@@ -15,7 +15,7 @@ flaramp lightstep: 300 mV steps at light load, and whether OUT is still afterwar
 .param vend={0.475-0.3*dir}
 VDD vdd 0 PWL(0 0 2u {vdd})
 VSS vss 0 0
-VIN insrc 0 PWL(0 {vstart} 15u {vstart} 15.01u {vend})
+VIN insrc 0 PWL(0 {vstart} 12u {vstart} 12.01u {vend})
 RIN insrc inp 1k
 XDUT vdd vss inp out out out vdd flaramp
 .include ../cells/flaramp.spice
@@ -37,12 +37,12 @@ XSML sout sv2 0 0 sg13_lv_nmos w=48u l=2u ng=12
 .control
 set num_threads=1
 save v(out) @n.xsmp.nsg13_lv_pmos[gm] @n.xsml.nsg13_lv_nmos[gm]
-tran 2n 45u 12u 2n
+tran 2n 32u 9u 2n
 let gmt = @n.xsmp.nsg13_lv_pmos[gm] + @n.xsml.nsg13_lv_nmos[gm]
 * a failed measure voids the run
-meas tran out_pp pp v(out) from=40u to=45u
-meas tran gmt_q find gmt at=14.9u
-meas tran gmt_max max gmt from=14.9u to=45u
+meas tran out_pp pp v(out) from=27u to=32u
+meas tran gmt_q find gmt at=11.9u
+meas tran gmt_max max gmt from=11.9u to=32u
 let out_pp_uv = out_pp*1e6
 let gmt_q_us = gmt_q*1e6
 let gmt_peak = gmt_max/gmt_q

@@ -1,9 +1,9 @@
 flaramp offset: input offset of one mismatch sample at {vout}
-* Figure: vos_mv = v(OUT) - v(INP), averaged over the last 2 us of a 60 us power-up transient
-* (VDD from 0 in 10 us), input held at {vout} through 1 kohm, INN tied to OUT at the OUT pin,
+* Figure: vos_mv = v(OUT) - v(INP), averaged over the last 2 us of a 25 us power-up transient
+* (VDD from 0 in 2 us), input held at {vout} through 1 kohm, INN tied to OUT at the OUT pin,
 * OUT driving {cload} through {rline}. signoff draws the sample (the row's samples and seed).
 .param vdd=1.2 vout=0.3 cload=1n rline=0
-VDD vdd 0 PWL(0 0 10u {vdd})
+VDD vdd 0 PWL(0 0 2u {vdd})
 VSS vss 0 0
 VIN insrc 0 {vout}
 RIN insrc inp 1k
@@ -18,9 +18,9 @@ CL line 0 {cload}
 .control
 set num_threads=1
 save v(out) v(inp)
-tran 20n 60u
+tran 20n 25u
 let vd = v(out) - v(inp)
-meas tran vos_avg avg vd from=58u to=60u
+meas tran vos_avg avg vd from=23u to=25u
 let vos_mv = vos_avg*1e3
 echo "vos_mv = $&vos_mv"
 .endc

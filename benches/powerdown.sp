@@ -30,7 +30,7 @@ CL line 0 {cload}
 .csparam toff_cs={toff}
 .csparam ton_cs={ton}
 .csparam tlow_cs={tlow}
-.csparam tstop_cs={toff+tlow+40u}
+.csparam tstop_cs={toff+tlow+25u}
 .csparam tsave_cs={toff+20n}
 .control
 set num_threads=1

@@ -1,14 +1,14 @@
 flaramp supply: quiescent VDD current of the whole IP after a power-up transient
-* VDD ramps from 0 in 10 us; the input is held at {vout} through 1 kohm; OUT drives {cload}
+* VDD ramps from 0 in 2 us; the input is held at {vout} through 1 kohm; OUT drives {cload}
 * through the declared line resistance {rline} (0 for every locked row); INN is tied to OUT at
-* the OUT pin. idd_ua is the average VDD current over the last 2 us of a 60 us run.
+* the OUT pin. idd_ua is the average VDD current over the last 2 us of a 25 us run.
 * iq_ua is the output stage's quiescent current, MP's (equal to ML's with no load), read by a copy
 * of fa_out whose V1 and OUT follow the IP's through controlled sources and whose ML is held off;
 * it reads nets only, so it runs on the extracted core too.
 .param vdd=1.2 vout=0.3 cload=1n rline=0
 .include ../cells/flaramp.spice
 .include ../cells/fa_out.spice
-VDD vdd 0 PWL(0 0 10u {vdd})
+VDD vdd 0 PWL(0 0 2u {vdd})
 VSS vss 0 0
 VIN insrc 0 {vout}
 RIN insrc inp 1k
@@ -24,13 +24,13 @@ EOUT outcopy 0 out 0 1
 EVDD vddcopy 0 vdd 0 1
 XSENSE vddcopy vss v1copy vss outsense rsense vss vddcopy vss fa_out
 VSENSE outsense outcopy 0
-.tran 20n 60u
+.tran 20n 25u
 .control
 set num_threads=1
 run
-meas tran idd_avg avg i(VDD) from=58u to=60u
+meas tran idd_avg avg i(VDD) from=23u to=25u
 let idd_ua = -idd_avg*1e6
-meas tran iq_avg avg i(VSENSE) from=58u to=60u
+meas tran iq_avg avg i(VSENSE) from=23u to=25u
 let iq_ua = iq_avg*1e6
 echo "idd_ua = $&idd_ua"
 echo "iq_ua = $&iq_ua"

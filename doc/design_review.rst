@@ -1,9 +1,11 @@
 Design review table
 ===================
 
-The design review of the plan found R1-R10, and the review of the first cut found R11-R23 (the
-project's design review document, sections "Design review of the flaramp plan" and "Review of
-the first cut"). Each finding is listed with the case that failed, its severity, the fix in
+The design review of the plan found R1-R10, the review of the first cut found R11-R23, and the
+review of the plan beyond the specification found R24-R28 (the project's design review document,
+sections "Design review of the flaramp plan", "Review of the first cut" and "Review of the plan
+beyond the specification"). R24-R27 are the ramp DAC's (architecture section 7), which is not
+built yet. Each finding is listed with the case that failed, its severity, the fix in
 this design, and the row or run that shows it. Rows starting with ``own_`` are the project's
 own rows in signoff/flaramp.toml; the others are the locked rows. States are those of the
 signoff run named in the README's results table, on the extracted netlist of the drawn core
@@ -160,3 +162,33 @@ the specification does not lock, *low* is a matter of method or style.
      - class-AB output; INL target 0.28 mV
      - ``ramp`` rows; the crossing run (doc/crossings.md)
      - met at the locked corners (0.268 mV worst); missed at the passives crossing, 0.486 mV (listed)
+   * - R24
+     - DNL at a major carry counted the MSB unit's mismatch alone, and only at x1
+     - high
+     - the ramp DAC's (architecture section 7): sigma(DNL) = sqrt(32*31) sigma_unit, units of about 120 um2; not built yet
+     - DNL rows at x1 and x4 with 30 samples (not written yet)
+     - not built; listed in signoff/pending (fd_unit, fd_bin, fd_dac, ramp_dac_dnl)
+   * - R25
+     - the noise row's limit set against the buffer's LSB, and failing on the plan's own estimate
+     - medium
+     - device groups' shares first, then sizing; the buffer's output noise from 1 kHz to 1 MHz printed against 26 uV rms (a tenth of the ramp generator's LSB at x1); the chain's row at x1 and x4 waits for the DAC
+     - ``own_noise_1k_1m`` (printed, an estimate from .noise); the datasheet's share table
+     - STATE_R25
+   * - R26
+     - fd_ctl's DVDD-level outputs drive PMOS gates on VDD
+     - high
+     - the ramp DAC's: a level shifter on VDD for every fd_ctl output that reaches a VDD gate; not built yet
+     - bias, offset and supply rows at both supply crossings (not written yet)
+     - not built; listed in signoff/pending (fd_ctl, fd_unit, ramp_dac_supply_crossing)
+   * - R27
+     - a gain change and the wake-up wait on the reference's noise filter
+     - medium
+     - the ramp DAC's: the filter's resistor bypassed for a fixed time after EN rises and after a gain change, READY raised only then; not built yet. The buffer's own wake-up is shown: EN rising to OUT within 1% of 0.3 V into 1.5 nF
+     - the first ramp after a wake-up and after a gain change (not written yet); the buffer's ``own_pd_wake``
+     - STATE_R27
+   * - R28
+     - CI over the specification's 30-minute aim on a two-core machine
+     - medium
+     - the longest runs shortened (power-ups, the offset's transients, the light-load steps); the DAC's code sweeps will be make targets
+     - the CI run's user time, in each closing note
+     - STATE_R28

@@ -1314,6 +1314,23 @@ if {![info exists flaramp_procedures_only]} {
         }
         wire m5 [+ [left XCB1] 1.0] [top XCB1] [+ [left XCB3] 1.0] [bottom XCB3] 1.0
 
+        # CV2's two plates stand left of Cb, over the bands' left tracks, their bottom plates
+        # (VSS) between the tracks and their top plates (V2). V2 rises from the foot of its
+        # metal 4 track to the top plates in TopMetal1, which joins the two; the bottom plates
+        # run down the left edge in metal 5 to the VSS strap. 0.6 um of metal 5 lies between
+        # them and Cb's plates, all over 10 um wide.
+        set v2_foot [min [dict get $nmos V2] [dict get $pmos V2]]
+        via [track_x V2] $v2_foot 4 6
+        set cv2_y [+ $v2_foot 0.7]
+        capacitor XCV2A 0.3 $cv2_y 11.9 18.6   ;# w=11.9u l=18.6u
+        capacitor XCV2B 0.3 [top XCV2A] 11.9 18.6 ;# w=11.9u l=18.6u
+        rect m6 [- [track_x V2] 0.82] [- $v2_foot 0.82] [+ [track_x V2] 0.82] \
+            [+ [bottom XCV2A] 2.0]
+        rect m6 [+ [left XCV2A] 0.8] [- [top XCV2A] 2.0] [- [right XCV2A] 0.8] \
+            [+ [top XCV2A] 2.0]
+        rect m5 0.3 0.6 1.3 [+ [bottom XCV2A] 1.0]
+        via 0.85 1.2 5 6
+
         # PORTS
         # INN leaves the input pair's gate column below the pair, on metal 3 to the right edge
         # beside INP. VDD and VSS are TopMetal1 straps across the core: VDD joins Cp1's top

@@ -56,8 +56,8 @@ a drain cdd + cjd + cgdol and a source css + cjs + cgsol.
 - C_Y: M8's gate + the drains of M7C and MCL + Rb's share at Y.
 - Cp1: XCP1A and XCP1B + the drains of MCR and M8C + the gates of MP and MQ. MP's gate-drain
   part is counted as to ground, since OUT moves by only Cp1/Cm of V1's swing at wu.
-- C_D7: the drains of M7 and MBL + M7C's source. V2: the gates of M12 and ML and the drains of
-  M12, MB and MPF. A: the gates of MA and MB and the drains of MA and MQ.
+- C_D7: the drains of M7 and MBL + M7C's source. V2: the gates of M12 and ML, the drains of
+  M12, MB and MPF, and CV2's plates (fa_gm2; a record read with --op predates them). A: the gates of MA and MB and the drains of MA and MQ.
 Rb, Cb and Cp1's plates come from replicas of fa_gm1's own rppd and cap_cmim instances (same
 parameters) at the corner: a DC current of RB_TEST_A into the rppd, the voltage across it
 read from the current source, and an AC current into each cap_cmim and into an rppd with both
@@ -84,6 +84,7 @@ BENCH = os.path.join(ROOT, "benches", "loop.sp")
 CELLS = [os.path.join(ROOT, "cells", name + ".spice")
          for name in ("fa_bias", "fa_gm1", "fa_gm2", "fa_out", "flaramp")]
 GM1_CELL = os.path.join(ROOT, "cells", "fa_gm1.spice")
+GM2_CELL = os.path.join(ROOT, "cells", "fa_gm2.spice")
 DECK = "polezero.sp"
 LOG = "polezero.log"
 REPLICAS = "replicas.spice"
@@ -215,6 +216,35 @@ def passives(path=GM1_CELL):
     return roles
 
 
+def v2_plates(path=GM2_CELL):
+    """fa_gm2's cap_cmim instances from V2 to VSS (CV2) as [(name, params text)]; none is
+    allowed, any other passive in fa_gm2 is refused."""
+    try:
+        with open(path, encoding="ascii") as handle:
+            text = handle.read()
+    except (OSError, UnicodeDecodeError) as exc:
+        raise WrDataError(f"{path}: can't read: {exc}") from None
+    body = re.search(r"(?ims)^\.subckt\s+fa_gm2\b.*?$(.*?)^\.ends", text)
+    if not body:
+        raise MeasureError(f"{path}: no subcircuit fa_gm2")
+    plates = []
+    for line in re.sub(r"\n\s*\+", " ", body.group(1)).split("\n"):
+        words = line.split(";")[0].split()
+        if not words or not words[0].lower().startswith("x"):
+            continue
+        model = next((w for w in words[1:] if "=" not in w and w.lower() in ("rppd", "cap_cmim")),
+                     None)
+        if model is None:
+            continue
+        cut = [w.lower() for w in words].index(model.lower())
+        nets = {w.upper() for w in words[1:cut]}
+        if model.lower() != "cap_cmim" or nets != {"V2", "VSS"}:
+            raise MeasureError(f"{path}: {words[0]} ({model} on {' '.join(sorted(nets))}) has no "
+                               f"place in the equations")
+        plates.append((words[0].lower(), " ".join(words[cut + 1:])))
+    return plates
+
+
 def replica_netlist(roles):
     """Top-level replicas of the passives: Rb with a DC current, every instance with an AC one."""
     _, rb_params = roles["rb"][0]
@@ -226,8 +256,8 @@ def replica_netlist(roles):
         f"XPZRBC pz_rbc pz_rbc 0 rppd {rb_params}",
         f"RPZRBC pz_rbc 0 {SHUNT_OHM:g}",
     ]
-    for role in ("cb", "cp1"):
-        for name, params in roles[role]:
+    for role in ("cb", "cp1", "cv2"):
+        for name, params in roles.get(role, []):
             node = f"pz_{name}"
             lines += [f"IPZ{name.upper()} 0 {node} DC 0 AC 1",
                       f"XPZ{name.upper()} {node} 0 cap_cmim {params}",
@@ -236,7 +266,8 @@ def replica_netlist(roles):
 
 
 def cap_nodes(roles):
-    return ["pz_rbc"] + [f"pz_{name}" for role in ("cb", "cp1") for name, _ in roles[role]]
+    return ["pz_rbc"] + [f"pz_{name}" for role in ("cb", "cp1", "cv2")
+                         for name, _ in roles.get(role, [])]
 
 
 # OPERATING-POINT READOUT
@@ -327,6 +358,7 @@ def small_signal(values, roles):
     rb_c = values["pz_rbc_c"]
     cb = sum(values[f"pz_{name}_c"] for name, _ in roles["cb"])
     cp1_plates = sum(values[f"pz_{name}_c"] for name, _ in roles["cp1"])
+    cv2_plates = sum(values[f"pz_{name}_c"] for name, _ in roles.get("cv2", []))
     ss = {
         "alpha_l": share("mcl", "mi1", "msl"),
         "alpha_r": share("mcr", "mi2", "msr"),
@@ -348,7 +380,7 @@ def small_signal(values, roles):
                       get("mqr", "gmb"), get("ma", "gm"), get("mb", "gm"), get("m12", "gm"),
                       get("ml", "gm")),
         "c_d7": node(drains=["m7", "mbl"], sources=["m7c"]),
-        "c_v2": node(gates=["m12", "ml"], drains=["m12", "mb", "mpf"]),
+        "c_v2": node(gates=["m12", "ml"], drains=["m12", "mb", "mpf"]) + cv2_plates,
         "c_a": node(gates=["ma", "mb"], drains=["ma", "mq"]),
     }
     g_d7 = get("m7c", "gm") + get("m7c", "gmb") + get("m7", "gds") + get("mbl", "gds")
@@ -497,6 +529,7 @@ def measure(argv):
     header = environment_value("SIGNOFF_HEADER")
     cload_text = environment_value("SIGNOFF_CLOAD")
     cload = spice_number(cload_text)
+    roles["cv2"] = v2_plates()
     check_conditions()
     log = simulate(folder, header, cload_text, roles)
     return compare(log, os.path.join(folder, TIAN), cload, roles)
