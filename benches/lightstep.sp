@@ -5,7 +5,7 @@ flaramp lightstep: 300 mV steps at light load, and whether OUT is still afterwar
 * local loop's gain margin that architecture section 6's rule asks for.
 * The whole IP from power-up (VDD from 0 in 2 us), the input held at 0.175 V ({dir} = 0) or
 * 0.475 V ({dir} = 1), stepping at 12 us to the other level with 10 ns edges through 1 kohm; INN
-* tied to OUT at the OUT pin; OUT drives {cload} through {rline} (0 here). The run lasts 20 us past
+* tied to OUT at the OUT pin; OUT drives {cload} through {rline} (0 here). The run lasts 15 us past
 * the step in steps of 2 ns at most, so that a ring of tens of MHz is not damped numerically.
 * GmT is read from sense copies of MP and ML outside the IP, kit devices of their size whose gates
 * follow V1 and V2 and whose drains follow OUT through unity-gain VCVS; only nets are probed, so
@@ -37,12 +37,12 @@ XSML sout sv2 0 0 sg13_lv_nmos w=48u l=2u ng=12
 .control
 set num_threads=1
 save v(out) @n.xsmp.nsg13_lv_pmos[gm] @n.xsml.nsg13_lv_nmos[gm]
-tran 2n 32u 9u 2n
+tran 2n 27u 9u 2n
 let gmt = @n.xsmp.nsg13_lv_pmos[gm] + @n.xsml.nsg13_lv_nmos[gm]
 * a failed measure voids the run
-meas tran out_pp pp v(out) from=27u to=32u
+meas tran out_pp pp v(out) from=22u to=27u
 meas tran gmt_q find gmt at=11.9u
-meas tran gmt_max max gmt from=11.9u to=32u
+meas tran gmt_max max gmt from=11.9u to=27u
 let out_pp_uv = out_pp*1e6
 let gmt_q_us = gmt_q*1e6
 let gmt_peak = gmt_max/gmt_q

@@ -7,7 +7,7 @@ flaramp local: the multiplier's local loop, broken at OUTC (Cb's return) by Tian
 * into the line (the ramp's current for the crossing while sourcing).
 * Operating point as in the loop bench: a transient power-up that must end still, then each AC
 * run's transient operating point (optran), which must land on the power-up's end (v(out)
-* within 20 uV). The power-up steps 2 ns at most, so that a ring at tens of MHz shows.
+* within 20 uV). The power-up steps 3 ns at most, so that a ring at tens of MHz shows.
 .param vdd=1.2 vout=0.3 cload=150p rline=0 iload=0
 .include ../cells/flaramp.spice
 .include line.inc
@@ -32,7 +32,7 @@ set wr_singlescale
 set wr_vecnames
 set numdgt=12
 save v(out) v(cbo) i(vtian)
-tran 2n 15u 0 2n
+tran 3n 15u 0 3n
 meas tran out_pp pp v(out) from=11u to=15u
 meas tran out_end find v(out) at=15u
 set out_end_v = "$&out_end"

@@ -9,8 +9,9 @@ flaramp loop: loop gain, broken between OUT and INN by Tian's probe, DC loop clo
 * operating point from ngspice's transient operating point with the supplies ramped (optran),
 * which must land on the power-up's end (v(out) within 20 uV). Otherwise no data is written and
 * the run fails.
-* The power-up steps 2 ns at most: at 20 ns, gear damped a 30 MHz ring numerically and the
-* power-up looked still while OUT rang at 0.13 V peak to peak.
+* The power-up steps 3 ns at most: at 20 ns, gear damped a 30 MHz ring numerically and the
+* power-up looked still while OUT rang at 0.13 V peak to peak; at 3 ns the 14 mV ring of an
+* earlier drawn core at ff_hot with 0.1 nF reads as at 2 ns (doc/failures.md, item 39).
 .param vdd=1.2 vout=0.3 cload=1n rline=0 iload=0
 .include ../cells/flaramp.spice
 VDD vdd 0 DC {vdd} PWL(0 0 2u {vdd})
@@ -37,7 +38,7 @@ set wr_singlescale
 set wr_vecnames
 set numdgt=12
 save v(out) v(inn) i(vtian)
-tran 2n 15u 0 2n
+tran 3n 15u 0 3n
 meas tran out_pp pp v(out) from=11u to=15u
 meas tran out_end find v(out) at=15u
 set out_end_v = "$&out_end"

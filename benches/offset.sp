@@ -1,5 +1,5 @@
 flaramp offset: input offset of one mismatch sample at {vout}
-* Figure: vos_mv = v(OUT) - v(INP), averaged over the last 2 us of a 25 us power-up transient
+* Figure: vos_mv = v(OUT) - v(INP), averaged over the last 2 us of a 20 us power-up transient
 * (VDD from 0 in 2 us), input held at {vout} through 1 kohm, INN tied to OUT at the OUT pin,
 * OUT driving {cload} through {rline}. signoff draws the sample (the row's samples and seed).
 .param vdd=1.2 vout=0.3 cload=1n rline=0
@@ -18,9 +18,9 @@ CL line 0 {cload}
 .control
 set num_threads=1
 save v(out) v(inp)
-tran 20n 25u
+tran 20n 20u
 let vd = v(out) - v(inp)
-meas tran vos_avg avg vd from=23u to=25u
+meas tran vos_avg avg vd from=18u to=20u
 let vos_mv = vos_avg*1e3
 echo "vos_mv = $&vos_mv"
 .endc

@@ -252,3 +252,37 @@ rppd and MIM) and the crossing of ss_cold with 1.32 V. "Heavy" is the phase marg
     (the chain without its switch) shows the size: 254.5 nA with EN low at tt on the extracted
     copy. Fix: an NMOS switch in series at the foot of the chain, off while EN is low (XMENSD);
     52 nA at tt.
+
+## The drawn core after the rebalance
+
+"Extracted scratch" figures below come from plain ngspice runs of the decks that signoff wrote
+for the extracted core (the sign-off run of commit dc8a840, and the check run of `signoff sim
+local lightstep` on commit bbb47bb), with the change made in the extracted netlist's copy.
+
+39. **The drawn core limit-cycled at 0.1 nF at ss_cold with 1.32 V** (own_lc_still_1v32: 9.4
+    and 8.6 mV peak to peak after the falling and the rising 300 mV step; sign-off run of
+    dc8a840), and its power-up rang at ff_hot with 0.1 nF (the loop and local benches wrote no
+    loop data). The local loop at 0.1 nF there kept 11 degrees and 1.8 dB (extracted scratch).
+    The schematic had held (item 37): the extraction's wiring capacitance alone takes about 10
+    degrees from the local loop at 0.15 nF at ff_hot (50.4 without it, 40.8 with it), most of
+    it through V1's and NB's coupling to the bias lines (V1 to PB, NB, PC and NC: 19 fF, +5.0
+    degrees when left out; NB to SQ, FL, FR and V1: +4.8). Fix: CV2, 0.66 pF from V2 to VSS,
+    drawn as two MIM plates left of Cb. V2's pole falls to about 7 MHz (pole-zero script, tt),
+    above which ML's share of GmT falls: the light-load gain margin rose 1.5 to 2.2 dB, and no
+    limit cycle followed a 300 mV step at 0.1 or 0.15 nF at any corner or at 1.32 V (check run,
+    bbb47bb). 0.3 and 0.4 pF still limit-cycled; 0.5 pF (falling step) and 0.75 pF (both steps)
+    did not (extracted scratch). The local
+    loop's phase margin at 0.15 nF fell from 48.5 to 44.0 degrees at tt and from 41.6 to 40.8
+    at ff_hot: own_r3_local_pm is missed, listed.
+40. **Cp1 raised on the drawn core mends the local loop at 0.15 nF but breaks the 10-bit ramp
+    into 1.5 nF at ss_cold** (extracted scratch, with 0.5 pF on V2): Cp1 times 1.05, 1.1 and
+    1.25 gave 44.4, 47.3 and 59.0 degrees at ff_hot, and the ramp 0.381, 0.452 and 0.726 mV
+    against 0.35 (0.326 mV at 2.3 pF). The ramp's lag overshoots to 13 mV 0.7 us after the
+    ramp starts and has not settled to its 10.3 mV at the window's start (1.46 us); its decay
+    follows the heavy-load local crossing, which falls with Cp1. Not adopted.
+41. **Decoupling the bias lines** (extracted scratch, ff_hot, 0.15 nF): 1 pF from NC to VSS gave
+    +2.9 degrees, 1 and 3 pF from NB +1.9 and +3.2, but 1 pF from PC to VDD cost 7.6 degrees
+    (the path through PC, the cascodes' gate line, was not traced), and all four together cost
+    2.4. Not adopted: plates of a picofarad on NB and NC need room the
+    drawn core doesn't have; the next layout pass can take V1's wiring away from the bias lines
+    instead.
