@@ -1,20 +1,21 @@
 // Timed real-number model of the flaramp unity-gain ramp buffer.
 module flaramp #(
-  // The defaults are the model bench's fit of the drawn core at typical into 1.5 nF.
+  // The defaults are the model bench's fit of the drawn core at typical into 1.5 nF, from the
+  // sign-off run of commit bbb47bb (rounded).
 
   // TRANSFER FUNCTION
   parameter real A0_DB    = 88.6,    // dB
-  parameter real F_PD     = 26.6,    // Hz, dominant pole
-  parameter real F_Z      = 1.97e6,  // Hz, the ECMC's left-half-plane zero
-  parameter real F_U      = 0.395e6, // Hz, local loop's crossing
-  parameter real F_P3     = 13.4e6,  // Hz, multiplier's pole pair
-  parameter real ZETA_P3  = 0.76,
+  parameter real F_PD     = 22.7,    // Hz, dominant pole
+  parameter real F_Z      = 1.41e6,  // Hz, the ECMC's left-half-plane zero
+  parameter real F_U      = 0.495e6, // Hz, local loop's crossing
+  parameter real F_P3     = 9.22e6,  // Hz, multiplier's pole pair
+  parameter real ZETA_P3  = 0.79,
 
   // LARGE SIGNAL
-  parameter real SR_RISE  = 0.19e6,  // V/s
-  parameter real SR_FALL  = 0.092e6, // V/s
+  parameter real SR_RISE  = 0.189e6, // V/s
+  parameter real SR_FALL  = 0.0885e6, // V/s
   parameter real VOUT_MIN = 0.0023,  // V, the output stage's reach
-  parameter real VOUT_MAX = 0.979,   // V
+  parameter real VOUT_MAX = 0.973,   // V
   parameter real VOS      = 0.0,     // V, input offset
 
   // SET LABEL
