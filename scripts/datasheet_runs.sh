@@ -10,12 +10,13 @@ BENCHES="supply bias loop local settle step ramp startup offset gm2dc noise psrr
 
 # RUNS ON THE EXTRACTED CORE
 # Every loop row is pinned to one condition set (iload and rline at 0, the supply or the
-# temperature swept), so that signoff folds the rows into one run a point.
+# temperature swept), so that signoff folds the rows into one run a point; --samples 0 leaves
+# out the mismatch rows' samples, which would run at every point.
 declare -A ARGS
 ARGS[noise_psrr]="noise psrr --corner $CORNERS"
 ARGS[supply_corners]="supply --corner $CORNERS"
-ARGS[loop_temp]="loop --corner tt --at temp=-20,27,85 --at vdd=1.2 --at vout=0.3 --at cload=150p,1n,1.5n --at iload=0 --at rline=0"
-ARGS[loop_vdd]="loop --corner tt --at vdd=1.08,1.2,1.32 --at temp=27 --at vout=0.3 --at cload=150p,1n,1.5n --at iload=0 --at rline=0"
+ARGS[loop_temp]="loop --samples 0 --corner tt --at temp=-20,27,85 --at vdd=1.2 --at vout=0.3 --at cload=150p,1n,1.5n --at iload=0 --at rline=0"
+ARGS[loop_vdd]="loop --samples 0 --corner tt --at vdd=1.08,1.2,1.32 --at temp=27 --at vout=0.3 --at cload=150p,1n,1.5n --at iload=0 --at rline=0"
 ARGS[startup_tr]="startup --corner tt --at tr_vdd=1u,10u,100u,1m --at cload=1.5n"
 ORDER="noise_psrr supply_corners loop_temp loop_vdd startup_tr"
 

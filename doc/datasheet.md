@@ -4,9 +4,10 @@ flaramp is a micropower unity-gain buffer that drives the shared ramp line of an
 single-slope column ADC. It is built on IHP SG13G2 (sg13_lv devices, rppd resistors, MIM
 capacitors) and drives 0.15 to 1.5 nF over an output range of 0.15 to 0.5 V, with a unity-gain
 bandwidth of at least 0.25 MHz into 1 nF. The loop is stable across the whole load range through
-embedded capacitor-multiplier compensation (ECMC): a 1.5 pF capacitor is multiplied inside the
-first stage's top mirror to an effective Miller capacitance near 33 pF, so no large passive is
-needed. The IP biases itself from a beta multiplier with its own start-up circuit.
+embedded capacitor-multiplier compensation (ECMC): a 3 pF capacitor is multiplied inside the
+first stage's top mirror to an effective Miller capacitance near 38 pF, so no large passive is
+needed. The IP biases itself from a beta multiplier with its own start-up circuit, and a
+power-down input EN turns every branch off and restarts the bias through the same start-up.
 
 ```
             VDD ──────────┬───────────────┬───────────────┬─────────────┐
@@ -26,22 +27,26 @@ needed. The IP biases itself from a beta multiplier with its own start-up circui
 
 ## Main figures
 
-From the sign-off run of `make test` on commit 1e536d9 (extracted core, every corner), with the
-locked limits beside them. The full tables are under "Electrical characteristics".
+From the sign-off run of `signoff/flaramp.toml` on commit 8514f03 (extracted core, every
+corner; "Runs" below names it), with the locked limits, or the project's own, beside them. The
+full tables are under "Electrical characteristics".
 
 | figure | typical (tt) | worst corner | limit |
 |---|---|---|---|
-| unity-gain bandwidth, 1 nF, 0.3 V | 0.545 MHz | 0.459 MHz (ss_cold) | at least 0.25 MHz |
-| phase margin, 0.15 to 1.5 nF, 0.15 to 0.5 V | 49.3 deg | 48.2 deg (ss_cold, 1.5 nF) | at least 45 deg |
-| DC gain, 0.15 to 0.5 V | 87.0 dB | 81.2 dB (ff_hot, 0.15 V) | at least 80 dB |
-| supply current | 55.5 uA | | at most 80 uA at tt |
-| 1% settling, 0.175 to 0.475 V, 1.5 nF | 3.0 us | 4.0 us (ss_cold) | at most 12 us |
-| input offset sigma, 30 samples | 2.07 mV | | at most 4 mV |
-| 10-bit ramp INL, 1 nF | 0.251 mV | 0.268 mV (ff_hot) | at most 0.35 mV |
-| 10 mV step overshoot | 23.1% | 23.2% (ss_cold) | at most 25% |
-| start-up after VDD, 1 us and 1 ms ramps | 4.0 us | 6.3 us (ss_cold) | at most 50 us |
-| model's settling against the transistors' | 0.6% | | at most 10% at tt |
-| drawn core area | 5558.7 um2 | | |
+| unity-gain bandwidth, 1 nF, 0.3 V | 0.535 MHz | 0.456 MHz (ss_cold) | at least 0.25 MHz |
+| phase margin, 0.15 to 1.5 nF, 0.15 to 0.5 V | 59.0 deg (1.5 nF) | 57.6 deg (ss_cold, 1.5 nF) | at least 45 deg (50 at 1.5 nF, section 6) |
+| DC gain, 0.15 to 0.5 V | 87.1 dB | 81.3 dB (ff_hot, 0.15 V) | at least 80 dB |
+| supply current, EN high | 66.2 uA | | at most 80 uA (70 uA, section 6) at tt |
+| supply current, EN low | 51.4 nA | 728 nA (ff_hot, printed) | at most 100 nA at tt |
+| wake-up from EN rising, 0.3 V into 1.5 nF | 4.6 us | 6.5 us (ss_cold) | at most 20 us |
+| 1% settling, 0.175 to 0.475 V, 1.5 nF | 2.8 us | 3.0 us (ss_cold) | at most 12 us |
+| input offset sigma, 30 samples | 2.27 mV | 2.31 mV (ff_hot) | at most 4 mV |
+| 10-bit ramp INL, 1 nF | 0.063 mV | 0.100 mV (ss_cold) | at most 0.35 mV (0.28, section 6) |
+| 10-bit ramp INL, 0.15 and 1.5 nF | 0.167 mV | 0.315 mV (ss_cold, 1.5 nF) | at most 0.35 mV |
+| 10 mV step overshoot | 14.6% | 15.1% (ss_cold, 1.5 nF) | at most 25% (20 at 1.5 nF, section 6) |
+| start-up after VDD, 1 us and 1 ms ramps | 4.0 us | 6.2 us (ss_cold) | at most 50 us |
+| model's settling against the transistors' | 0.33% | | at most 10% at tt |
+| drawn core area | 5946.4 um2 | | |
 
 ## Pins
 
@@ -53,6 +58,7 @@ locked limits beside them. The full tables are under "Electrical characteristics
 | INN | analog input | as OUT | feedback input, joined to OUT at the IP's boundary |
 | OUTC | analog | as OUT | return of the multiplier's capacitor Cb, joined to OUT at the IP's boundary |
 | OUT | analog output | 0.15 to 0.5 V into 0.15 to 1.5 nF | the ramp line |
+| EN | digital input | VSS to VDD, CMOS levels | high enables; low is power-down. It drives gates only |
 
 INN and OUTC must be joined to OUT right at the pin, not at the far end of the ramp line. The
 line's resistance then stays outside both the main loop and the multiplier's local loop, which
@@ -405,10 +411,12 @@ frequency, where the loop no longer corrects the output.
 
 The ramp rows run the whole IP from power-up and follow a 10-bit ramp from 0.15 to 0.5 V in
 10.24 us. The INL is the worst deviation of OUT from its best straight line while the input
-lies between 0.2 and 0.45 V. The locked rows hold it at 1 nF, and the stretch row
-own_ramp_load holds both load ends to the same 0.35 mV. The deviation is largest at the low
-end of the window, where the tail of the ramp's start transient is still settling, and that
-tail grows with the load.
+lies between 0.2 and 0.45 V. The locked rows hold it at 1 nF, own_ramp_1n to section 6's 0.28
+mV there, and own_ramp_load holds both load ends to 0.35 mV. The deviation is largest at the
+low end of the window: when the ramp starts, OUT's lag behind the input overshoots (to about 13
+mV at ss_cold into 1.5 nF, 0.7 us in) before it settles to slope over bandwidth (10.3 mV), and
+the window opens 1.46 us after the start, while that settling still shows. It grows with the
+load.
 
 ## Start-up
 
@@ -416,6 +424,86 @@ The start-up bench ramps VDD from 0 to its final value in 1 us, 10 us, 100 us an
 input held at 0.3 V, and measures from VDD at 90% to OUT within 1% of 0.3 V into 1.5 nF. A slow
 ramp lets the output follow the supply, so it can be valid by the time VDD reaches 90%, which
 reads as 0.
+
+## Power-down (EN)
+
+EN is a CMOS input from VSS to VDD that drives gates only; high enables the IP. With EN low
+every bias branch of fa_bias is off, the start-up is held off, MP's gate (V1) is held at VDD and
+ML's (V2) at VSS, and OUT is pulled to VSS through an NMOS switch of about 0.5 kohm. EN rising
+restarts the bias through the same start-up as a supply ramp. The bench `powerdown` drives EN
+through 1 kohm with 10 ns edges; its rows, on the extracted core at every corner, from the
+sign-off run named in "Runs":
+
+| row | what | tt | ss_cold | ff_hot | limit |
+|---|---|---|---|---|---|
+| own_pd_idd | VDD current with EN low, 1.5 nF | 51.4 nA | | | at most 100 nA at tt |
+| own_pd_idd_hot | the same at ff_hot, printed | | | 728 nA | (100 nA, printed) |
+| own_pd_wake | EN rising to OUT within 1% of a 0.3 or 0.5 V input, 1.5 nF | 4.59 us | 6.45 us | 3.42 us | at most 20 us |
+| own_pd_discharge | OUT 20 us after EN falls from 0.5 V, 1.5 nF | 0.0005 mV | 0.00005 mV | 0.008 mV | at most 10 mV |
+| own_pd_pulse | wake-up after a 200 ns EN-low pulse | 3.39 us | 4.50 us | 2.65 us | at most 20 us |
+| own_pd_ramp | wake-up after EN fell during a ramp | 4.59 us | 6.45 us | 3.42 us | at most 20 us |
+| own_pd_ramp_off | OUT 20 us after EN fell during a ramp | 0.0005 mV | 0.00002 mV | 0.008 mV | at most 10 mV |
+
+At ff_hot (1.32 V, 85 C) the switched-off devices leak 0.73 uA; the power-down table bounds the
+current at tt only. The planted fault tests/faults/powerdown_chain_unswitched.patch (the
+start-up's pull-down chain left without its switch) raises the EN-low current to about 250 nA
+at tt and is caught by own_pd_idd.
+
+## Ramp line and load: the specified region
+
+The stability map (`make stability-map`, on commit bbb47bb, the drawn core extracted) gives the
+loop's phase margin at 0.3 V over the ramp line's resistance from 0 to 2 kohm and the load from
+0.1 to 1.5 nF spread along it as the 20-section RC ladder of benches/line.inc, at tt and
+ss_cold. INN and OUTC are sensed at the OUT pin, the line's near end. No power-up rang at its
+end at any point. The line's resistance raises the margin at heavy load, since the far part of
+the load is isolated from OUT, but at 2 kohm with 0.1 nF the margin falls to 14.5 deg at tt
+(107 deg at ss_cold); that point was not analysed further.
+
+Phase margin in degrees at 0.3 V, tt:
+
+| line resistance | 0.1 nF | 0.15 nF | 0.3 nF | 0.5 nF | 1 nF | 1.5 nF |
+|---|---|---|---|---|---|---|
+| 0 ohm | 106.7 | 103.9 | 95.7 | 86.0 | 69.4 | 59.6 |
+| 100 ohm | 106.7 | 103.9 | 95.8 | 86.7 | 72.3 | 64.5 |
+| 250 ohm | 106.7 | 103.9 | 96.0 | 87.9 | 76.4 | 71.1 |
+| 500 ohm | 106.7 | 103.9 | 96.6 | 90.0 | 82.4 | 79.7 |
+| 1000 ohm | 106.6 | 104.0 | 98.2 | 94.0 | 90.6 | 89.4 |
+| 2000 ohm | 14.5 (under 45) | 104.7 | 101.2 | 99.5 | 97.5 | 95.6 |
+
+ss_cold:
+
+| line resistance | 0.1 nF | 0.15 nF | 0.3 nF | 0.5 nF | 1 nF | 1.5 nF |
+|---|---|---|---|---|---|---|
+| 0 ohm | 107.1 | 104.1 | 95.3 | 85.2 | 68.3 | 58.4 |
+| 100 ohm | 107.1 | 104.1 | 95.4 | 85.9 | 70.9 | 62.7 |
+| 250 ohm | 107.1 | 104.0 | 95.7 | 86.9 | 74.6 | 68.6 |
+| 500 ohm | 107.0 | 104.0 | 96.2 | 88.9 | 80.0 | 76.7 |
+| 1000 ohm | 107.0 | 104.2 | 97.5 | 92.6 | 88.2 | 86.9 |
+| 2000 ohm | 107.1 | 104.7 | 100.4 | 98.2 | 96.1 | 94.3 |
+
+![stability map](plots/stability_map.png)
+
+flaramp is specified for a ramp line of up to **1 kohm** with the specification's **0.15 to 1.5
+nF** spread along it (the ladder's model of a distributed line); the map and the edge row reach
+down to 0.1 nF as well. The row own_map_edge holds the region's edge, 1 kohm with 0.1 nF and
+with 1.5 nF, at every corner: 89.4, 86.9 and 91.4 deg at 1.5 nF and 106.6, 107.0 and 106.1 deg
+at 0.1 nF at tt, ss_cold and ff_hot. The rows own_r8_line_pm and
+own_r8_line_pm_short hold the line as the design review sized it (527 ohm with 1.5 nF, 53 ohm
+with 0.15 nF).
+
+## Mismatch
+
+The offset row's 30 samples run at tt (locked) and at ss_cold and ff_hot (own_offset_corners);
+own_mc_pm runs the loop at 1.5 nF and 0.15 V over 10 samples at ss_cold, the corner with the
+least margin there, and asks every sample for 45 deg; own_mc_iq prints the output stage's
+quiescent current over the same kind of samples. signoff draws the samples with fixed seeds.
+
+| row | corner | samples | figure | limit |
+|---|---|---|---|---|
+| offset | tt | 30 | 2.27 mV sigma | at most 4 mV |
+| own_offset_corners | ss_cold, ff_hot | 30 each | 2.23 and 2.31 mV sigma | at most 4 mV |
+| own_mc_pm | ss_cold | 10 | 54.1 to 63.4 deg | each at least 45 deg |
+| own_mc_iq | ss_cold | 10 | 5.91 to 7.13 uA | printed (4.5 to 8.5 uA) |
 
 ## Area
 
@@ -440,15 +528,15 @@ above gives equation, ngspice and their ratio at tt and both extreme corners, an
 rows own_pz_* print each ratio in the sign-off.
 
 - GBW agrees within a few per cent at every corner and load.
-- At 1.5 nF the zero, the local loop's crossing and the pair lie within the rows' bounds (0.67 to
-  1.5). The pair's damping reads lower in the equations than in the fit, because the fit's
-  pair also takes up the poles above the band.
-- At 0.15 nF the zero, the crossing and the damping miss. The class-AB path through V2 has a
-  pole near 6.5 MHz, close to the local loop's crossing at light load, and above it GmT falls
-  towards gm(MP) alone, so the equation's DC GmT places the crossing high. The fitted factors
-  are also poorly separated there (about 0.5 dB and 5 degrees of fit residual, against 0.2 dB
-  and 1 degree at 1.5 nF). The light-load margins themselves are the loop and local benches'
-  figures, not these estimates.
+- At 1.5 nF the zero, the local loop's crossing and the pair's damping lie within the rows'
+  bounds (0.67 to 1.5). The pair itself reads 1.7 to 2.5 times the fit's at both loads and every
+  corner (own_pz_fp3, listed): the fit's pair also takes up the poles above the band, CV2's at
+  V2 among them, which the equations leave out.
+- At 0.15 nF the crossing and the damping miss. The class-AB path through V2 has a pole near
+  7 MHz at tt (CV2 sets it), close to the local loop's crossing at light load, and above it GmT
+  falls towards gm(MP) alone, so the equation's DC GmT misplaces the crossing. The fitted
+  factors are also poorly separated there. The light-load margins themselves are the loop,
+  local and lightstep benches' figures, not these estimates.
 
 ## Model
 

@@ -286,3 +286,14 @@ local lightstep` on commit bbb47bb), with the change made in the extracted netli
     2.4. Not adopted: plates of a picofarad on NB and NC need room the
     drawn core doesn't have; the next layout pass can take V1's wiring away from the bias lines
     instead.
+42. **At the crossing of ff_hot with 1.32 V and worst-case passives (ff_hot_wp) OUT limit-cycles
+    at 0.1 nF after a 300 mV step either way** (16.7 and 15.1 mV peak to peak; `make crossings`
+    on bbb47bb, doc/crossings.md), below the specified 0.15 nF, where OUT stays still; the local
+    loop at 0.15 nF keeps 31.8 deg and 6.5 dB there. GmT is highest at fast, hot and high supply
+    (the PTAT bias, R17). Extracted scratch on that crossing's decks: one more 0.33 pF on V2
+    mended the falling step but not the rising one (13.6 mV); a doubled CV2 (1.32 pF) mended
+    both and raised the local loop at 0.15 nF to 37.5 deg and 9.2 dB; Cp1 raised 10% mended
+    both too (37.7 deg) but breaks the ramp into 1.5 nF at ss_cold (item 40). Not mended in this
+    layout: the doubled CV2 needs about 440 um2 of MIM more, and the drawn core has no free
+    area over its devices for it; it is listed in signoff/pending for the next layout pass,
+    which can widen the core by one plate column.
