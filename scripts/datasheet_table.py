@@ -38,6 +38,10 @@ def parse_where(where, path="values.csv"):
     if not tokens:
         raise TableError(f"{path}: empty 'where' cell")
     conditions = {}
+    # A mismatch run's cell ends "sample N": the sample is kept as a condition of its own.
+    if len(tokens) >= 3 and tokens[-2] == "sample" and tokens[-1].isdigit():
+        conditions["sample"] = tokens[-1]
+        tokens = tokens[:-2]
     for token in tokens[1:]:
         name, sep, value = token.partition("=")
         if not sep or not name or not value:
@@ -301,8 +305,12 @@ def view_table(rows, entries, reasons):
         unit = row.get("unit", "")
         statistic = next((e["statistic"] for e in entries if e["row"] == name
                           and e["statistic"]), "")
-        if statistic:
+        if statistic and typical is not None:
             lines.append(head + f" | {fmt(typical)} {unit} ({statistic}) |  | {state} |")
+            continue
+        if statistic:
+            lines.append(head + f"{fmt(least)} {unit} ({statistic}) | not a row at tt | "
+                                f"{fmt(greatest)} {unit} ({statistic}) | {state} |")
             continue
         typical_text = f"{fmt(typical)} {unit}" if typical is not None else "not a row at tt"
         lines.append(head + f"{fmt(least)} {unit} | {typical_text} | {fmt(greatest)} {unit} "

@@ -54,6 +54,17 @@ class ReadValuesTest(unittest.TestCase):
         self.assertEqual(first["value"], 48.23)
         self.assertEqual(second["statistic"], "sigma of 30 samples")
 
+    def test_reads_a_mismatch_sample(self):
+        self.write(HEADER + "own_mc_pm,ss_cold cload=1.5n vout=0.15 sample 7,54.1,deg,configured\n")
+        (entry,) = datasheet_table.read_values(self.path)
+        self.assertEqual(entry["conditions"], {"cload": "1.5n", "vout": "0.15", "sample": "7"})
+        self.assertEqual(entry["value"], 54.1)
+
+    def test_sample_without_number_fails(self):
+        self.write(HEADER + "own_mc_pm,ss_cold cload=1.5n sample x,54.1,deg,configured\n")
+        with self.assertRaises(datasheet_table.TableError):
+            datasheet_table.read_values(self.path)
+
     def test_missing_file_fails(self):
         with self.assertRaises(datasheet_table.TableError):
             datasheet_table.read_values(os.path.join(self.tmp.name, "none.csv"))
