@@ -77,7 +77,7 @@ runs at the crossings of the specification's ranges).
 From the sign-off runs of 2026-12-25 on the cells, layout, benches and configuration of commit
 8514f03, which are those of this commit: `signoff run signoff/flaramp.toml` (finished at 14:34 UTC) and
 `signoff run signoff/flaramp_passives.toml` (14:35 UTC), and `signoff run
-signoff/flaramp_core.toml` on the same cells and layout (13:08 UTC). signoff/flaramp_core.toml
+signoff/flaramp_core.toml` on the same cells and layout (15:02 UTC). signoff/flaramp_core.toml
 ended **SIGNOFF PASS** (DRC, LVS, extraction, the LEF check, its one ugf row and the planted
 layout fault). signoff/flaramp.toml and signoff/flaramp_passives.toml ended SIGNOFF OPEN (not
 signed off): everything that failed is on the pending list, and the three planted circuit
