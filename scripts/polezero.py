@@ -174,38 +174,44 @@ def equations(gm1, g7, g8, rb, cb, cx, cy, cp1, gmt, cload):
 
 # PASSIVES AND THEIR REPLICAS
 
-def passives(path=GM1_CELL):
-    """fa_gm1's rppd and cap_cmim instances as {role: [(name, params text)]}.
-
-    Roles by the nets: rb the rppd from Y to X, cb the cap_cmim from X to OUT, cp1 those on
-    V1. Anything else, or a role not found, is refused."""
+def cell_passives(path, cell):
+    """The rppd and cap_cmim instances of subcircuit CELL in PATH as [(name, model, nets,
+    params text)], names and models in lower case, nets in upper case."""
     try:
         with open(path, encoding="ascii") as handle:
             text = handle.read()
     except (OSError, UnicodeDecodeError) as exc:
         raise WrDataError(f"{path}: can't read: {exc}") from None
-    body = re.search(r"(?ims)^\.subckt\s+fa_gm1\b.*?$(.*?)^\.ends", text)
+    body = re.search(rf"(?ims)^\.subckt\s+{cell}\b.*?$(.*?)^\.ends", text)
     if not body:
-        raise MeasureError(f"{path}: no subcircuit fa_gm1")
-    roles = {"rb": [], "cb": [], "cp1": []}
-    cards = re.sub(r"\n\s*\+", " ", body.group(1)).split("\n")
-    for line in cards:
+        raise MeasureError(f"{path}: no subcircuit {cell}")
+    found = []
+    for line in re.sub(r"\n\s*\+", " ", body.group(1)).split("\n"):
         words = line.split(";")[0].split()
         if not words or not words[0].lower().startswith("x"):
             continue
-        name = words[0].lower()
         model = next((w for w in words[1:] if "=" not in w and w.lower() in ("rppd", "cap_cmim")),
                      None)
         if model is None:
             continue
         cut = [w.lower() for w in words].index(model.lower())
-        nets = {w.upper() for w in words[1:cut]}
-        params = " ".join(words[cut + 1:])
-        if model.lower() == "rppd" and {"X", "Y"} <= nets:
+        found.append((words[0].lower(), model.lower(), {w.upper() for w in words[1:cut]},
+                      " ".join(words[cut + 1:])))
+    return found
+
+
+def passives(path=GM1_CELL):
+    """fa_gm1's rppd and cap_cmim instances as {role: [(name, params text)]}.
+
+    Roles by the nets: rb the rppd from Y to X, cb the cap_cmim from X to OUT, cp1 those on
+    V1. Anything else, or a role not found, is refused."""
+    roles = {"rb": [], "cb": [], "cp1": []}
+    for name, model, nets, params in cell_passives(path, "fa_gm1"):
+        if model == "rppd" and {"X", "Y"} <= nets:
             roles["rb"].append((name, params))
-        elif model.lower() == "cap_cmim" and nets == {"X", "OUT"}:
+        elif model == "cap_cmim" and nets == {"X", "OUT"}:
             roles["cb"].append((name, params))
-        elif model.lower() == "cap_cmim" and "V1" in nets:
+        elif model == "cap_cmim" and "V1" in nets:
             roles["cp1"].append((name, params))
         else:
             raise MeasureError(f"{path}: {name} ({model} on {' '.join(sorted(nets))}) has no "
@@ -219,29 +225,12 @@ def passives(path=GM1_CELL):
 def v2_plates(path=GM2_CELL):
     """fa_gm2's cap_cmim instances from V2 to VSS (CV2) as [(name, params text)]; none is
     allowed, any other passive in fa_gm2 is refused."""
-    try:
-        with open(path, encoding="ascii") as handle:
-            text = handle.read()
-    except (OSError, UnicodeDecodeError) as exc:
-        raise WrDataError(f"{path}: can't read: {exc}") from None
-    body = re.search(r"(?ims)^\.subckt\s+fa_gm2\b.*?$(.*?)^\.ends", text)
-    if not body:
-        raise MeasureError(f"{path}: no subcircuit fa_gm2")
     plates = []
-    for line in re.sub(r"\n\s*\+", " ", body.group(1)).split("\n"):
-        words = line.split(";")[0].split()
-        if not words or not words[0].lower().startswith("x"):
-            continue
-        model = next((w for w in words[1:] if "=" not in w and w.lower() in ("rppd", "cap_cmim")),
-                     None)
-        if model is None:
-            continue
-        cut = [w.lower() for w in words].index(model.lower())
-        nets = {w.upper() for w in words[1:cut]}
-        if model.lower() != "cap_cmim" or nets != {"V2", "VSS"}:
-            raise MeasureError(f"{path}: {words[0]} ({model} on {' '.join(sorted(nets))}) has no "
+    for name, model, nets, params in cell_passives(path, "fa_gm2"):
+        if model != "cap_cmim" or nets != {"V2", "VSS"}:
+            raise MeasureError(f"{path}: {name} ({model} on {' '.join(sorted(nets))}) has no "
                                f"place in the equations")
-        plates.append((words[0].lower(), " ".join(words[cut + 1:])))
+        plates.append((name, params))
     return plates
 
 

@@ -152,6 +152,23 @@ class RecordTest(unittest.TestCase):
         with self.assertRaisesRegex(MeasureError, "xcextra"):
             polezero.passives(path)
 
+    def test_v2_plates_of_the_cell(self):
+        plates = polezero.v2_plates()
+        self.assertEqual([name for name, _ in plates], ["xcv2a", "xcv2b"])
+        roles = dict(self.roles, cv2=plates)
+        netlist = polezero.replica_netlist(roles)
+        self.assertIn("XPZXCV2A pz_xcv2a 0 cap_cmim w=11.9u l=18.6u", netlist)
+        self.assertIn("pz_xcv2b", polezero.cap_nodes(roles))
+
+    def test_other_passive_on_v2_is_refused(self):
+        path = self.write("fa_gm2.spice", "\n".join([
+            ".subckt fa_gm2 VDD VSS V1 V2 R NB PB",
+            "XCV2A V2 VSS cap_cmim w=11.9u l=18.6u",
+            "XRV2 V2 VSS VSS rppd w=0.5u l=10u b=0",
+            ".ends fa_gm2", ""]))
+        with self.assertRaisesRegex(MeasureError, "xrv2"):
+            polezero.v2_plates(path)
+
     def test_after_op_lines_read_every_value(self):
         text = "\n".join(polezero.after_op_lines(self.roles))
         for name in polezero.needed_names(self.roles):
