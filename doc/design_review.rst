@@ -89,7 +89,7 @@ the specification does not lock, *low* is a matter of method or style.
      - high
      - class-AB output lowers the quiescent GmT; crossing about 5 MHz against the local loop's -180 degree point near 15 MHz
      - ``pm``, ``step`` (fails if OUT is not still), ``own_r3_local_pm``, ``own_lc_still``, ``own_lc_still_1v32``; the crossing run
-     - met at every corner and at ss_cold with 1.32 V: the limit cycle that the drawn core showed there at 0.1 nF was mended by CV2 (doc/failures.md, item 39)
+     - met at every corner and at ss_cold with 1.32 V: the limit cycle that the drawn core showed there at 0.1 nF was mended by CV2 (doc/failures.md, item 39); at the crossing of ff_hot with 1.32 V and worst-case passives OUT still limit-cycles at 0.1 nF, below the specified load, and is still at 0.15 nF (doc/crossings.md; item 42, listed)
    * - R12
      - V1 leaves M8 and M8C no room at ff_hot
      - high

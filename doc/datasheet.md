@@ -559,7 +559,8 @@ ss_cold:
 
 flaramp is specified for a ramp line of up to **1 kohm** with the specification's **0.15 to 1.5
 nF** spread along it (the ladder's model of a distributed line); the map and the edge row reach
-down to 0.1 nF as well. The row own_map_edge holds the region's edge, 1 kohm with 0.1 nF and
+down to 0.1 nF as well, but at the crossing of ff_hot with 1.32 V and worst-case passives OUT
+limit-cycles at 0.1 nF after a 300 mV step (doc/crossings.md), so 0.1 nF is not specified. The row own_map_edge holds the region's edge, 1 kohm with 0.1 nF and
 with 1.5 nF, at every corner: 89.4, 86.9 and 91.4 deg at 1.5 nF and 106.6, 107.0 and 106.1 deg
 at 0.1 nF at tt, ss_cold and ff_hot. The rows own_r8_line_pm and
 own_r8_line_pm_short hold the line as the design review sized it (527 ohm with 1.5 nF, 53 ohm
