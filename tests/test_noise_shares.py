@@ -1,9 +1,13 @@
 """Known-answer tests of the device groups' shares in scripts/noise.py.
 
-The cases in tests/cases hold two contributions with known power laws: the input pair's MI1 at
-1e-9/f V^2/Hz and fa_out's ML at 1e-15 V^2/Hz, each with generator vectors under it, and the
-rppd check resistor, silent at OUT. From 1 kHz to 1 MHz they give 1e-9*ln(1000) and
-1e-15*999000 V^2, 88.92 uV rms in all, shared 87.37 % and 12.63 %.
+The device files (ngspice ascii raw) are typed out at test time by write_cases into a temporary
+folder, from 1 kHz to 1 MHz at ten points a decade. They hold two contributions with known
+power laws: the input pair's MI1 at 1e-9/f V^2/Hz and fa_out's ML at 1e-15 V^2/Hz,
+each with generator vectors under it, and the rppd check resistor, silent at OUT. From 1 kHz to
+1 MHz they give 1e-9*ln(1000) and 1e-15*999000 V^2, 88.92 uV rms in all, shared 87.37 % and
+12.63 %. The other cases change one thing each: ML's power split with a power-down switch or
+with a device that fits no group, MI1 at half its power under an unchanged total, Rb present
+but silent, MI1's first value garbled, and device names as the extracted core has them.
 """
 
 import math
@@ -38,13 +42,68 @@ def write_raw(path, freq, vectors):
         handle.write("\n".join(lines) + "\n")
 
 
+def device(name, kind, density):
+    """A device's total vector, its flicker generator (the same values) and a silent one."""
+    return [(f"onoise_n.{name}.{kind}", density), (f"onoise_n.{name}.{kind}_flicker", density),
+            (f"onoise_n.{name}.{kind}_idid", [0.0] * len(density))]
+
+
+def write_cases(folder):
+    """Type out the device files of the cases (see the module's note) into FOLDER."""
+    freq = [10 ** (3 + k / 10) for k in range(31)]     # 1 kHz to 1 MHz, ten points a decade
+    flicker = [math.sqrt(1e-9 / f) for f in freq]
+    white = [math.sqrt(1e-15)] * len(freq)
+    half_white = [math.sqrt(0.5e-15)] * len(freq)
+    total = [math.sqrt(1e-9 / f + 1e-15) for f in freq]
+    zero = [0.0] * len(freq)
+    check = [("onoise_n.xrchk.nr1", zero), ("onoise_n.xrchk.nr1_body", zero)]
+    pair = device("xdut.xgm1.xmi1", "nsg13_lv_pmos", flicker)
+    ml = device("xdut.xout.xml", "nsg13_lv_nmos", white)
+    half_ml = device("xdut.xout.xml", "nsg13_lv_nmos", half_white)
+    cases = {
+        "noise_two_groups.raw": pair + ml,
+        "noise_power_down.raw": pair + half_ml + device("xdut.xgm2.xmpd2", "nsg13_lv_nmos",
+                                                        half_white),
+        "noise_stray_device.raw": pair + half_ml + device("xdut.xgm1.xmx9", "nsg13_lv_pmos",
+                                                          half_white),
+        "noise_short_sum.raw": device("xdut.xgm1.xmi1", "nsg13_lv_pmos",
+                                      [math.sqrt(0.5e-9 / f) for f in freq]) + ml,
+        "noise_silent_group.raw": pair + ml + device("xdut.xgm1.xrb", "nr1", zero),
+        "noise_extracted.raw": device("xdut.x12", "nsg13_lv_pmos", flicker)
+                               + device("xdut.x0", "nsg13_lv_nmos", white),
+    }
+    for name, vectors in cases.items():
+        write_raw(os.path.join(folder, name), freq,
+                  [("inoise_spectrum", total)] + vectors + check + [("onoise_spectrum", total)])
+    path = os.path.join(folder, "noise_garbled.raw")
+    write_raw(path, freq, [("inoise_spectrum", total)] + pair + ml + check
+              + [("onoise_spectrum", total)])
+    with open(path, encoding="ascii") as handle:
+        lines = handle.read().split("\n")
+    first = lines.index("Values:") + 3                  # point 0: frequency, inoise, MI1's total
+    lines[first] = lines[first].replace("e-06", "x0e-06")
+    with open(path, "w", encoding="ascii") as handle:
+        handle.write("\n".join(lines))
+
+
+def setUpModule():
+    global RAW, RAW_FOLDER
+    RAW_FOLDER = tempfile.TemporaryDirectory()
+    RAW = RAW_FOLDER.name
+    write_cases(RAW)
+
+
+def tearDownModule():
+    RAW_FOLDER.cleanup()
+
+
 class SharesTest(unittest.TestCase):
     def setUp(self):
         self.tmp = tempfile.TemporaryDirectory()
         self.addCleanup(self.tmp.cleanup)
 
     def run_case(self, devices, dat=DAT):
-        return run_script("noise", dat, "--devices", os.path.join(CASES, devices))
+        return run_script("noise", dat, "--devices", os.path.join(RAW, devices))
 
     def run_ok(self, devices, dat=DAT):
         code, out, err = self.run_case(devices, dat)
@@ -98,7 +157,7 @@ class SharesTest(unittest.TestCase):
         self.run_fails("noise_none.raw", says="no such file")
 
     def test_truncated_file_fails(self):
-        with open(os.path.join(CASES, "noise_two_groups.raw")) as handle:
+        with open(os.path.join(RAW, "noise_two_groups.raw")) as handle:
             lines = handle.read().splitlines()
         path = os.path.join(self.tmp.name, "cut.raw")
         with open(path, "w") as handle:
@@ -124,7 +183,7 @@ class SharesTest(unittest.TestCase):
         code, _, err = run_script("noise", env={"SIGNOFF_DIR": self.tmp.name})
         self.assertEqual(code, 1)
         self.assertIn("noise_devices.raw: no such file", err)
-        shutil.copy(os.path.join(CASES, "noise_two_groups.raw"),
+        shutil.copy(os.path.join(RAW, "noise_two_groups.raw"),
                     os.path.join(self.tmp.name, "noise_devices.raw"))
         code, out, err = run_script("noise", env={"SIGNOFF_DIR": self.tmp.name})
         self.assertEqual(code, 0, err)
