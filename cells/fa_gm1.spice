@@ -25,7 +25,7 @@ XM8C V1 PC D8 VDD sg13_lv_pmos w=24u l=0.5u ng=4
 * ECMC
 * Rb about 61 kohm: Gmb*Rb near 13.5, Cm = (Gmb*Rb - 1)*Cb near 38 pF
 XRB Y X VSS rppd w=0.5u l=23.5u b=4
-* Cb 3 pF in four plates: twice the old Cb at half the Rb damps the multiplier's pole pair
+* Cb 3 pF in four plates: a large Cb with Rb near 61 kohm damps the multiplier's pole pair
 XCB1 X OUT cap_cmim w=22.4u l=22.4u
 XCB2 X OUT cap_cmim w=22.4u l=22.4u
 XCB3 X OUT cap_cmim w=22.4u l=22.4u

@@ -57,13 +57,14 @@ a drain cdd + cjd + cgdol and a source css + cjs + cgsol.
 - Cp1: XCP1A and XCP1B + the drains of MCR and M8C + the gates of MP and MQ. MP's gate-drain
   part is counted as to ground, since OUT moves by only Cp1/Cm of V1's swing at wu.
 - C_D7: the drains of M7 and MBL + M7C's source. V2: the gates of M12 and ML, the drains of
-  M12, MB and MPF, and CV2's plates (fa_gm2; a record read with --op predates them). A: the gates of MA and MB and the drains of MA and MQ.
-Rb, Cb and Cp1's plates come from replicas of fa_gm1's own rppd and cap_cmim instances (same
-parameters) at the corner: a DC current of RB_TEST_A into the rppd, the voltage across it
-read from the current source, and an AC current into each cap_cmim and into an rppd with both
-ends joined (its capacitance to the substrate, half of it counted at each end), C = Im(1/v)/w
-at CAP_TEST_HZ. The rppd's resistance moves by 2e-6 between 0 and 0.7 V against its
-substrate, so the replica sits at ground.
+  M12, MB and MPF, and CV2's plates (fa_gm2; a record read with --op predates them). A: the
+  gates of MA and MB and the drains of MA and MQ.
+Rb, Cb and Cp1's plates (and CV2's, from fa_gm2) come from replicas of the cells' own rppd and
+cap_cmim instances (same parameters) at the corner: a DC current of RB_TEST_A into the rppd,
+the voltage across it read from the current source, and an AC current into each cap_cmim and
+into an rppd with both ends joined (its capacitance to the substrate, half of it counted at
+each end), C = Im(1/v)/w at CAP_TEST_HZ. The rppd's resistance moves by 2e-6 between 0 and
+0.7 V against its substrate, so the replica sits at ground.
 """
 
 import argparse
