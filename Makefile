@@ -27,21 +27,26 @@ tools:
 	@$(SIGNOFF) validate signoff/flaramp_core.toml
 	@echo "tools: ngspice, signoff, python3 with numpy, patch, iverilog, magic, klayout and the kit are present"
 
-# The main job: the drawn core, extracted, at typical: the loop at 0.15, 1 and 1.5 nF, the 10-bit
-# ramp into 1 nF and EN's wake-up into 1.5 nF, five runs side by side, then their short table.
-# The map bench is the loop deck with no rows, so each load is one run.
+# The main job: the drawn core, extracted, at typical: the loop at 0.15, 1 and 1.5 nF, the local
+# loop at 0.15 nF, the 10-bit ramp into 1 nF and EN's wake-up into 1.5 nF, six runs side by side,
+# then a table of their figures against the rows' limits.
+# The map bench is the loop deck with no rows, so each load is one run. The local bench has rows at
+# other lines and currents, so rline and iload are pinned to fold them into one run.
 MAIN := build/main
 
 main: layout
 	rm -rf $(MAIN) && mkdir -p $(MAIN)
 	$(SIGNOFF) sim $(CONFIG) map --corner tt --at vout=0.3 --at cload=150p,1n,1.5n -j 3 \
 	  --out $(MAIN)/loop > $(MAIN)/loop.txt 2>&1 & \
+	$(SIGNOFF) sim $(CONFIG) local --corner tt --at cload=150p --at vout=0.3 --at rline=0 \
+	  --at iload=0 -j 1 --out $(MAIN)/local > $(MAIN)/local.txt 2>&1 & \
 	$(SIGNOFF) sim $(CONFIG) ramp --corner tt --at cload=1n -j 1 \
 	  --out $(MAIN)/ramp > $(MAIN)/ramp.txt 2>&1 & \
 	$(SIGNOFF) sim $(CONFIG) powerdown --corner tt --at cload=1.5n --at vin=0.3 --at tlow=40u \
 	  --at ramp=0 -j 1 --out $(MAIN)/wake > $(MAIN)/wake.txt 2>&1 & \
 	wait
-	python3 scripts/main_table.py $(MAIN)/loop.txt $(MAIN)/ramp.txt $(MAIN)/wake.txt
+	python3 scripts/main_table.py $(MAIN)/loop.txt $(MAIN)/local.txt $(MAIN)/ramp.txt \
+	  $(MAIN)/wake.txt
 
 # The project's own tests, the sign-off run, the pending list, and "N passed, N failed".
 test:

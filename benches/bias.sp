@@ -1,24 +1,4 @@
 flaramp bias: fa_bias's core current, start-up leftover and bias voltages after a power-up
-* VDD ramps from 0 in {tr_vdd}; the whole IP loads the bias; the input is held at {vout} through
-* 1 kohm; OUT drives {cload} through the declared line resistance {rline} (0 for every locked
-* row); INN and OUTC are tied to OUT at the OUT pin. The run lasts 100 us past the ramp (the bias
-* settles in about 1 us, OUT in about 10 us), in 4000 steps at most.
-* Figures, from the last point of the run:
-*   i0_ua        the core's current, I0: MP4's current (the PB diode)
-*   leftover_pct what NG takes beyond the core's mirror MP3, % of I0: MN1's current (drain and
-*                gate) and MN2's gate current, less MP3's. That is the start-up injector MS3's
-*                current whatever MS3's gate is wired to (a slip there shows); the run's own
-*                residual at NG sets a floor well under a pA.
-*   inject_pct   MS3's drain current alone, % of I0, from a copy whose gate follows S: exact
-*                down to fA, but only for MS3 wired as in the schematic
-*   ibias_ua     fa_bias's own supply current: the currents of its seven PMOS on VDD
-*                (MP3 MP4 MS1 MS3 MP5 MP6 MP7A)
-*   nb_v nc_v pb_v pc_v  the four bias voltages
-*   fl_v fr_v    the first stage's sink drains (FL, FR in fa_gm1), which NC sets
-* Device currents are read from sense copies outside the IP: a kit device of the same size as
-* the one sensed, its terminals driven by unity-gain VCVS copies of the original's nets, so it
-* carries the same current and loads no node of the IP. Only net names are probed, so the
-* bench runs on an extracted netlist too. Any value not computed voids the run (exit 1).
 .param vdd=1.2 tr_vdd=1u cload=1n vout=0.3 rline=0
 .csparam tr_c={tr_vdd}
 .include ../cells/flaramp.spice
@@ -35,8 +15,10 @@ VLINE out line 0
 CL line 0 {cload}
 
 * SENSE COPIES
-* Each copy's terminals follow the original's nets through unity-gain VCVS, and a 0 V source in
-* the sensed terminal reads its current.
+* Each copy is a kit device of the sensed one's size whose terminals follow the original's nets
+* through unity-gain VCVS, so it carries the same current without loading the IP; a 0 V source
+* in the sensed terminal reads it. Nets are probed, never devices, so the bench runs on the
+* extracted core too.
 ESVDD svdd 0 vdd 0 1
 ESPB spb 0 xdut.pb 0 1
 
@@ -76,13 +58,17 @@ EPCM spcm 0 xdut.xbias.pcm 0 1
 XSMP7A dmp7a spc svdd svdd sg13_lv_pmos w=0.15u l=0.8u ng=1
 VSMP7A dmp7a spcm 0
 
+* The figures are read at the last point, 100 us past the ramp, because the bias takes about
+* 1 us to settle and OUT about 10 us.
 .tran {(tr_vdd+100u)/4000} {tr_vdd+100u}
 .control
 set num_threads=1
 save v(xdut.nb) v(xdut.nc) v(xdut.pb) v(xdut.pc) v(xdut.xgm1.fl) v(xdut.xgm1.fr)
 save i(vsmn1) i(vsmn2) i(vsmp4) i(vsmp3) i(vsms1) i(vsms3) i(vsmp5) i(vsmp6) i(vsmp7a)
 run
-* every figure starts at a sentinel; one that is not computed keeps it and voids the run
+
+* FIGURES
+* Every figure starts at a sentinel, so one that is not computed keeps it and voids the run.
 let tend = -1e30
 let i0_ua = -1e30
 let leftover_pct = -1e30
@@ -106,6 +92,8 @@ let pb_v = v(xdut.pb)[n]
 let pc_v = v(xdut.pc)[n]
 let fl_v = v(xdut.xgm1.fl)[n]
 let fr_v = v(xdut.xgm1.fr)[n]
+
+* CHECKS
 let bad = 0
 if tend < 0.999*(tr_c+100e-6)
   echo "ERROR: the run stopped at $&tend s, short of its end"

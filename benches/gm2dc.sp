@@ -1,15 +1,5 @@
-flaramp gm2dc: the second stage's sign, dI(ML)/dV1 (design review R1)
-* Figures: diml_dv1_us, the slope of ML's current against V1 at the balance that the closed loop
-* settles at (ML's current equal to MP's), in uS; v1_bal_v, that V1.
-* fa_gm2 takes V1 from a bench source VV1, swept from VDD - 0.6 V to VDD - 0.2 V. Two copies of
-* fa_out hang on V2, each with OUT held at {vout} by its own source:
-*   XOUTA, V1 on the swept node: its source's current, I(MP) - I(ML), crosses 0 at the balance;
-*   XOUTB, V1 held by VV1MP at that balance (a second sweep), so MP's current stays fixed and
-*   the change in its source's current is ML's alone.
-* No balance in the sweep is a failed measure, which voids the run. fa_bias biases both; the
-* sweep's operating points are plain DC ones (the start-up holds the core out of its zero state;
-* a dead bias would leave ML at zero and the slope at zero, a failing figure).
-* OUT is held by sources, so no line is loaded: {rline} is declared (0) and unused here.
+flaramp gm2dc: the second stage's sign, dI(ML)/dV1 where ML balances MP
+* OUT is held by sources, so {rline} is declared for the rows and loads nothing.
 .param vdd=1.2 vout=0.3 rline=0
 .include ../cells/fa_bias.spice
 .include ../cells/fa_gm2.spice
@@ -22,13 +12,20 @@ VOUTA outa 0 {vout}
 VOUTB outb 0 {vout}
 XBIAS vdd vss vdd ENB NB NC PB PC fa_bias
 XGM2 vdd vss v1 V2 R NB PB fa_gm2
+
+* TWO OUTPUT STAGES ON V2
+* XOUTA's V1 is the swept node. XOUTB's V1 is held at XOUTA's balance by the second sweep, so
+* MP's current stays fixed and the change in VOUTB's current is ML's alone.
 XOUTA vdd vss v1 V2 outa R NB vdd ENB fa_out
 XOUTB vdd vss v1mp V2 outb RB vss vdd ENB fa_out
+
 .csparam v1lo={vdd-0.6}
 .csparam v1hi={vdd-0.2}
 .control
 set num_threads=1
 
+* Plain DC operating points are safe here because the start-up holds the core out of its zero
+* state. A dead bias would leave ML off and the slope at zero, a failing figure.
 dc vv1 $&v1lo $&v1hi 1m
 * i(vouta) flows from outa through VOUTA to ground: I(MP) - I(ML) of XOUTA
 meas dc v1_bal when i(vouta)=0

@@ -1,15 +1,4 @@
 flaramp lightstep: 300 mV steps at light load, and whether OUT is still afterwards
-* Figures: out_pp_uv, OUT's peak-to-peak movement over the run's last 5 us (a limit cycle of the
-* local loop keeps it moving); gmt_q_us, the output stage's GmT = gm(MP) + gm(ML) just before the
-* step; gmt_peak, GmT's peak after the step over gmt_q; gm_rule_db = 20*log10(gmt_peak) + 6, the
-* local loop's gain margin that architecture section 6's rule asks for.
-* The whole IP from power-up (VDD from 0 in 2 us), the input held at 0.175 V ({dir} = 0) or
-* 0.475 V ({dir} = 1), stepping at 12 us to the other level with 10 ns edges through 1 kohm; INN
-* tied to OUT at the OUT pin; OUT drives {cload} through {rline} (0 here). The run lasts 15 us past
-* the step in steps of 2 ns at most, so that a ring of tens of MHz is not damped numerically.
-* GmT is read from sense copies of MP and ML outside the IP, kit devices of their size whose gates
-* follow V1 and V2 and whose drains follow OUT through unity-gain VCVS; only nets are probed, so
-* the bench runs on the extracted core too.
 .param vdd=1.2 cload=150p rline=0 dir=0
 .param vstart={0.175+0.3*dir}
 .param vend={0.475-0.3*dir}
@@ -27,6 +16,9 @@ VLINE out line 0
 CL line 0 {cload}
 
 * SENSE COPIES OF MP AND ML
+* Kit devices of MP's and ML's size whose gates follow V1 and V2 and whose drains follow OUT
+* through unity-gain VCVS give GmT without probing a device, so the bench runs on the extracted
+* core too.
 ESVDD svdd 0 vdd 0 1
 ESV1 sv1 0 xdut.v1 0 1
 ESV2 sv2 0 xdut.v2 0 1
@@ -37,6 +29,7 @@ XSML sout sv2 0 0 sg13_lv_nmos w=48u l=2u ng=12
 .control
 set num_threads=1
 save v(out) @n.xsmp.nsg13_lv_pmos[gm] @n.xsml.nsg13_lv_nmos[gm]
+* Steps of 2 ns at most, so that a ring of tens of MHz is not damped numerically.
 tran 2n 27u 9u 2n
 let gmt = @n.xsmp.nsg13_lv_pmos[gm] + @n.xsml.nsg13_lv_nmos[gm]
 * a failed measure voids the run

@@ -1,13 +1,4 @@
 flaramp local: the multiplier's local loop, broken at OUTC (Cb's return) by Tian's probe
-* Figures (scripts/loopgain.py --bandpass): ll_peak_db, ll_ugf_mhz, ll_pm_deg, ll_gm_db.
-* The local loop V1 -> OUT -> Cb -> M7/M8 -> V1 closes only through OUTC, which the IP joins to
-* OUT at its boundary; the probe stands there, between OUT and OUTC, on the top cell as drawn.
-* The main loop stays closed (INN tied to OUT at the OUT pin). OUT drives {cload}, lumped when
-* {rline} is 0, else spread along the ramp line's RC ladder (line.inc), and sources {iload}
-* into the line (the ramp's current for the crossing while sourcing).
-* Operating point as in the loop bench: a transient power-up that must end still, then each AC
-* run's transient operating point (optran), which must land on the power-up's end (v(out)
-* within 20 uV). The power-up steps 3 ns at most, so that a ring at tens of MHz shows.
 .param vdd=1.2 vout=0.3 cload=150p rline=0 iload=0
 .include ../cells/flaramp.spice
 .include line.inc
@@ -15,6 +6,7 @@ VDD vdd 0 DC {vdd} PWL(0 0 2u {vdd})
 VSS vss 0 0
 VIN insrc 0 DC {vout}
 RIN insrc inp 1k
+* The probe stands between OUT and OUTC (Cb's return), the one point that the local loop passes.
 XDUT vdd vss inp out out cbo vdd flaramp
 VTIAN out cbo DC 0 AC 1
 ITIAN 0 out DC 0 AC 0
@@ -24,6 +16,8 @@ XLINE out line ramp_line rtotal={rline} ctotal={cload}
 VLINE out line 0
 CL line 0 {cload}
 .endif
+* optran takes a source's transient value, and a DC-only current source entered it as 0, so the
+* load has a constant PWL too.
 ILOAD line 0 DC {iload} PWL(0 {iload} 1 {iload})
 .csparam vdd_cs={vdd}
 .control
@@ -32,12 +26,18 @@ set wr_singlescale
 set wr_vecnames
 set numdgt=12
 save v(out) v(cbo) i(vtian)
+
+* POWER-UP
+* Steps of 3 ns at most, so that gear does not damp a ring of tens of MHz numerically.
 tran 3n 15u 0 3n
 meas tran out_pp pp v(out) from=11u to=15u
 meas tran out_end find v(out) at=15u
 set out_end_v = "$&out_end"
 set out_pp_v = "$&out_pp"
 
+* OPERATING POINT
+* optran repeats the power-up with VDD at its final value. Its operating point must land on the
+* end of a still power-up (v(out) within 20 uV), or no loop data is written and the run fails.
 alter @vdd[pwl] = [ 0 $&vdd_cs 1 $&vdd_cs ]
 optran 0 0 0 20n 15u 2u
 op
@@ -49,6 +49,8 @@ else
  if op_gap gt 2e-5
   echo "# the AC operating point is not the power-up's end: no loop data written"
  else
+
+  * TIAN'S PROBE
   alter vtian acmag=1
   alter itian acmag=0
   ac dec 40 0.1 10g

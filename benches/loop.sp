@@ -1,17 +1,4 @@
 flaramp loop: loop gain, broken between OUT and INN by Tian's probe, DC loop closed
-* Figures (scripts/loopgain.py): a0_db, ugf_mhz, pm_deg, gm_db.
-* The whole IP; INN is sensed at the OUT pin through the probe VTIAN/ITIAN, OUTC is joined to
-* OUT. OUT drives {cload}, lumped when {rline} is 0 (every locked row), else spread along the
-* ramp line's RC ladder (line.inc) of total resistance {rline}; OUT sources {iload} at the
-* line's far end (0 but for the project's row that loads it with the ramp's current).
-* Operating point: first a transient power-up (VDD from 0 in 2 us, 15 us in all), whose last 4 us
-* must be still; then VDD's ramp is replaced by its final value and each AC run takes its
-* operating point from ngspice's transient operating point with the supplies ramped (optran),
-* which must land on the power-up's end (v(out) within 20 uV). Otherwise no data is written and
-* the run fails.
-* The power-up steps 3 ns at most: at 20 ns, gear damped a 30 MHz ring numerically and the
-* power-up looked still while OUT rang at 0.13 V peak to peak; at 3 ns the 14 mV ring of an
-* earlier drawn core at ff_hot with 0.1 nF reads as at 2 ns (doc/failures.md, item 39).
 .param vdd=1.2 vout=0.3 cload=1n rline=0 iload=0
 .include ../cells/flaramp.spice
 VDD vdd 0 DC {vdd} PWL(0 0 2u {vdd})
@@ -28,8 +15,8 @@ XLINE out line ramp_line rtotal={rline} ctotal={cload}
 VLINE out line 0
 CL line 0 {cload}
 .endif
-* ngspice's transient operating point (optran) takes a source's transient value; a DC-only
-* current source entered it as 0, so the load has a constant PWL too.
+* optran takes a source's transient value, and a DC-only current source entered it as 0, so the
+* load has a constant PWL too.
 ILOAD line 0 DC {iload} PWL(0 {iload} 1 {iload})
 .csparam vdd_cs={vdd}
 .control
@@ -38,12 +25,19 @@ set wr_singlescale
 set wr_vecnames
 set numdgt=12
 save v(out) v(inn) i(vtian)
+
+* POWER-UP
+* Steps of 3 ns at most. At 20 ns gear damped a 30 MHz ring numerically, and the power-up looked
+* still while OUT rang at 0.13 V peak to peak.
 tran 3n 15u 0 3n
 meas tran out_pp pp v(out) from=11u to=15u
 meas tran out_end find v(out) at=15u
 set out_end_v = "$&out_end"
 set out_pp_v = "$&out_pp"
 
+* OPERATING POINT
+* optran repeats the power-up with VDD at its final value. Its operating point must land on the
+* end of a still power-up (v(out) within 20 uV), or no loop data is written and the run fails.
 alter @vdd[pwl] = [ 0 $&vdd_cs 1 $&vdd_cs ]
 optran 0 0 0 20n 15u 2u
 op
@@ -55,6 +49,8 @@ else
  if op_gap gt 2e-5
   echo "# the AC operating point is not the power-up's end: no loop data written"
  else
+
+  * TIAN'S PROBE
   alter vtian acmag=1
   alter itian acmag=0
   ac dec 40 0.1 10g

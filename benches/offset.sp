@@ -1,7 +1,4 @@
 flaramp offset: input offset of one mismatch sample at {vout}
-* Figure: vos_mv = v(OUT) - v(INP), averaged over the last 2 us of a 20 us power-up transient
-* (VDD from 0 in 2 us), input held at {vout} through 1 kohm, INN tied to OUT at the OUT pin,
-* OUT driving {cload} through {rline}. signoff draws the sample (the row's samples and seed).
 .param vdd=1.2 vout=0.3 cload=1n rline=0
 VDD vdd 0 PWL(0 0 2u {vdd})
 VSS vss 0 0

@@ -1,16 +1,9 @@
 flaramp powerdown: EN low and the wake-up that follows
-* Figures: idd_off_na (VDD current with EN low, averaged over the 10 us before EN rises) and
-* out_off_mv (|OUT| 20 us after EN falls), both only for a long EN-low time; t_ready_us
-* (scripts/ready.py on v(en)): from EN at 90% of VDD to OUT within 1% of the 0.3 V input.
-* VDD ramps from 0 in 2 us with EN high; EN falls at 20 us (10 ns edges, through 1 kohm) and
-* rises {tlow} later. The input is held at {vin}, or with {ramp} = 1 it is the 10-bit ramp
-* (0.15 V, rising from 15 us at 34.2 mV/us), so that EN falls in the middle of it; either way it
-* returns to 0.3 V at 30 us, the level of the wake-up. INN is tied to OUT at the OUT pin; OUT
-* drives {cload} through {rline} (0 here). Saved from 20 ns after EN's fall, so that ready.py
-* takes EN's rise as the first edge.
 .param vdd=1.2 cload=1.5n rline=0 vin=0.3 tlow=40u ramp=0
 .param toff=20u
 .param ton={toff+tlow}
+* With {ramp} = 1 the input is the 10-bit ramp and EN falls in the middle of it. Either way the
+* input returns to 0.3 V at 30 us, the level of the wake-up.
 .param v0={ramp*0.15+(1-ramp)*vin}
 .param v1={ramp*0.5+(1-ramp)*vin}
 VDD vdd 0 PWL(0 0 2u {vdd})
@@ -38,6 +31,7 @@ set wr_singlescale
 set wr_vecnames
 set numdgt=12
 save v(en) v(out) i(vdd)
+* Saved from 20 ns after EN's fall, so that ready.py takes EN's rise as the first edge.
 tran 10n $&tstop_cs $&tsave_cs 10n
 let idd = -i(vdd)
 * the EN-low figures need EN low for at least 30 us; a failed measure voids the run

@@ -1,8 +1,4 @@
 flaramp psrr: supply rejection of the unity-gain buffer at {vout} into {cload}
-* Figures (scripts/psrr.py): psrr_1k_db, psrr_100k_db, psrr_1meg_db, 20 log10 |v(vdd)/v(out)|
-* with AC 1 on VDD and the input held; the curve is written to psrr.dat.
-* Operating point as in the loop bench: a power-up that must end still, then the AC run's
-* transient operating point, which must land on the power-up's end.
 .param vdd=1.2 vout=0.3 cload=1n rline=0
 .include ../cells/flaramp.spice
 VDD vdd 0 DC {vdd} AC 1 PWL(0 0 10u {vdd})
@@ -23,12 +19,17 @@ set wr_singlescale
 set wr_vecnames
 set numdgt=12
 save v(out) v(vdd)
+
+* POWER-UP
 tran 2n 40u 0 2n
 meas tran out_pp pp v(out) from=30u to=40u
 meas tran out_end find v(out) at=40u
 set out_end_v = "$&out_end"
 set out_pp_v = "$&out_pp"
 
+* OPERATING POINT
+* As in the loop bench, the AC run's transient operating point must land on the end of a
+* power-up that ended still, or no data is written.
 alter @vdd[pwl] = [ 0 $&vdd_cs 1 $&vdd_cs ]
 optran 0 0 0 20n 40u 10u
 op

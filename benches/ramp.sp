@@ -1,9 +1,4 @@
 flaramp ramp: the whole IP from power-up follows a 10-bit ramp into {cload}
-* Figures (scripts/ramp_inl.py): inl_mv (worst deviation from the best straight line while the
-* input lies between 0.2 and 0.45 V), gain_err_pct, lag_mv.
-* VDD from 0 in 2 us; the input is held at 0.15 V, then at 15 us ramps to 0.5 V in 10.24 us
-* (34.2 mV/us) through 1 kohm; INN tied to OUT at the OUT pin; OUT drives {cload} through
-* {rline} (0 here). Saved from 13 us, 2 ns steps at most.
 .param vdd=1.2 cload=1n rline=0
 VDD vdd 0 PWL(0 0 2u {vdd})
 VSS vss 0 0

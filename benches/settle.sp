@@ -1,10 +1,4 @@
 flaramp settle: 1% settling of a large input step into {cload}
-* Figure (scripts/settle.py): t_settle_us, and the step's direction.
-* The whole IP from power-up (VDD from 0 in 2 us) with the input held at {vstart}; at 12 us the
-* input source steps to {vend} with 10 ns edges, through 1 kohm; INN is tied to OUT at the OUT
-* pin; OUT drives {cload} through {rline} (0 here). The locked row steps 0.175 -> 0.475 V; the
-* project's rows also step back down (the ramp's reset) and load 0.15 nF. Saved from 9 us; the
-* run ends 20 us past the step.
 .param vdd=1.2 cload=1.5n rline=0 vstart=0.175 vend=0.475
 VDD vdd 0 PWL(0 0 2u {vdd})
 VSS vss 0 0

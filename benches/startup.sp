@@ -1,10 +1,4 @@
 flaramp startup: from VDD at 90% to the output within 1% of a 0.3 V input
-* Figure (scripts/ready.py): t_ready_us.
-* VDD ramps from 0 to {vdd} in {tr_vdd}; the input is held at 0.3 V through 1 kohm from the
-* start; INN tied to OUT at the OUT pin; OUT drives {cload} through {rline} (0 here). The run
-* lasts the ramp plus 80 us, in steps of a 200th of the ramp, at most 100 ns: with the 1 ms ramp
-* the output is ready before VDD reaches 90%, and 20 ns steps gave the same figure in five times
-* the time.
 .param vdd=1.2 tr_vdd=1u cload=1.5n rline=0
 VDD vdd 0 PWL(0 0 {tr_vdd} {vdd})
 VSS vss 0 0
@@ -19,6 +13,8 @@ VLINE out line 0
 .endif
 CL line 0 {cload}
 .csparam tstop_cs={tr_vdd+80u}
+* Steps of a 200th of the ramp and at most 100 ns. With the 1 ms ramp the output is ready before
+* VDD reaches 90%, and 20 ns steps gave the same figure in five times the time.
 .csparam tmax_cs={min(tr_vdd/200, 100n)}
 .control
 set num_threads=1

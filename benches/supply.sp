@@ -1,10 +1,4 @@
 flaramp supply: quiescent VDD current of the whole IP after a power-up transient
-* VDD ramps from 0 in 2 us; the input is held at {vout} through 1 kohm; OUT drives {cload}
-* through the declared line resistance {rline} (0 for every locked row); INN is tied to OUT at
-* the OUT pin. idd_ua is the average VDD current over the last 2 us of a 25 us run.
-* iq_ua is the output stage's quiescent current, MP's (equal to ML's with no load), read by a copy
-* of fa_out whose V1 and OUT follow the IP's through controlled sources and whose ML is held off;
-* it reads nets only, so it runs on the extracted core too.
 .param vdd=1.2 vout=0.3 cload=1n rline=0
 .include ../cells/flaramp.spice
 .include ../cells/fa_out.spice
@@ -19,6 +13,9 @@ RLINE out line {rline}
 VLINE out line 0
 .endif
 CL line 0 {cload}
+* OUTPUT STAGE'S CURRENT
+* A copy of fa_out whose V1 and OUT follow the IP's through controlled sources, with its ML held
+* off, reads MP's current from nets alone, so the bench runs on the extracted core too.
 EV1 v1copy 0 xdut.v1 0 1
 EOUT outcopy 0 out 0 1
 EVDD vddcopy 0 vdd 0 1

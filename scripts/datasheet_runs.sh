@@ -1,9 +1,11 @@
 #!/usr/bin/env bash
 set -u
 cd "$(dirname "$0")/.."
+ROOT=$(pwd)
 
 CONFIG=signoff/flaramp.toml
-OUT=build/datasheet
+OUT=${DATASHEET_OUT:-build/datasheet}
+TREE=${OUT}_tree
 JOBS=${JOBS:-3}
 CORNERS=tt,ss_cold,ff_hot
 BENCHES="supply bias loop local settle step ramp startup offset gm2dc noise psrr"
@@ -38,16 +40,42 @@ for name in $selected; do
   fi
 done
 
-mkdir -p "$OUT"
+fail() {
+  echo "error: $*" >&2
+  exit 1
+}
+
+# CLEAN CHECKOUT OF HEAD
+# The runs are made in a fresh clone of HEAD, so that the commit each run names holds every file
+# it read; edits not yet committed are left out. Its build/datasheet is a link to the project's,
+# so the recorded command is the one that ran and the results land where the tables read them.
+case $OUT in
+  /*|*..*) fail "the results' folder $OUT must lie inside the project" ;;
+esac
+commit=$(git rev-parse --short HEAD) || fail "no commit at HEAD in $ROOT"
+full_commit=$(git rev-parse HEAD) || fail "no commit at HEAD in $ROOT"
+if [ -n "$(git status --porcelain --untracked-files=no)" ]; then
+  echo "note: the working tree differs from HEAD; the runs use commit $commit as committed"
+fi
+mkdir -p "$OUT" || fail "can't make $OUT"
+rm -rf "$TREE" || fail "can't remove the old checkout $TREE"
+git clone --quiet "$ROOT" "$TREE" || fail "can't clone $ROOT into $TREE"
+git -C "$TREE" checkout --quiet --detach "$full_commit" || fail "can't check out $commit in $TREE"
+mkdir -p "$TREE/$(dirname "$OUT")" && ln -s "$ROOT/$OUT" "$TREE/$OUT" ||
+  fail "can't link $TREE/$OUT to $ROOT/$OUT"
+echo "== $TREE: clean checkout of $commit; make layout"
+make -C "$TREE" layout >"$OUT/layout.log" 2>&1 ||
+  fail "make layout failed in $TREE (see $OUT/layout.log)"
+[ -z "$(git -C "$TREE" status --porcelain)" ] ||
+  fail "the checkout $TREE is not clean after make layout: $(git -C "$TREE" status --porcelain | head -3)"
+
 failed=""
 for name in $selected; do
   command="signoff sim $CONFIG ${ARGS[$name]} --out $OUT/$name -j $JOBS"
-  commit=$(git rev-parse --short HEAD)
-  if [ -z "$(git status --porcelain --untracked-files=no)" ]; then tree=clean; else tree="not clean"; fi
   started=$(date -u +%Y-%m-%dT%H:%MZ)
   echo "== $name: $command"
   # GNU time counts the CPU of every simulation, since signoff waits for each of them.
-  /usr/bin/time -o "$OUT/$name.time" -f "%e %U %S" $command >"$OUT/$name.log" 2>&1
+  (cd "$TREE" && /usr/bin/time -o "$OUT/$name.time" -f "%e %U %S" $command >"$OUT/$name.log" 2>&1)
   status=$?
   read -r wall user system < <(tail -n 1 "$OUT/$name.time")
   cpu_min=$(python3 -c "print(f'{($user + $system) / 60:.1f}')")
@@ -64,7 +92,7 @@ for name in $selected; do
   cat >"$OUT/$name.run" <<EOF
 command = $command
 commit = $commit
-tree = $tree
+tree = clean
 started = $started
 result = $result
 cpu_min = $cpu_min

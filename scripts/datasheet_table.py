@@ -1,4 +1,6 @@
 #!/usr/bin/env python3
+"""The datasheet's tables, written between its markers from the sign-off and datasheet runs."""
+
 import argparse
 import csv
 import datetime
@@ -331,8 +333,12 @@ def runs_table(runs):
     return lines
 
 
-class Tables:
-    def __init__(self, config, full, core, datasheet, model_long):
+# SOURCES
+
+class Sources:
+    """The runs that the tables read, and the record of each run as a table names it."""
+
+    def __init__(self, config, full, core, datasheet, model_long, benches):
         self.rows, corners = results_table.load_rows(config)
         if tuple(corners) != CORNERS:
             raise TableError(f"{config}: corners {corners}, expected {list(CORNERS)}")
@@ -340,7 +346,14 @@ class Tables:
         self.core = Path(core)
         self.datasheet = Path(datasheet)
         self.model_long = Path(model_long)
+        self.benches = benches
         self.runs = []
+        self._full_entries = None
+
+    def full_entries(self):
+        if self._full_entries is None:
+            self._full_entries = read_values(self.full / "spec" / "values.csv")
+        return self._full_entries
 
     def datasheet_run(self, name, view="extracted layout"):
         record = describe_datasheet_run(self.datasheet, name, self.full)
@@ -350,262 +363,276 @@ class Tables:
         values = self.datasheet / name / "spec" / "values.csv"
         return record, read_values(values)
 
-    def extracted(self):
-        record = describe_signoff_run(self.full, "signoff run signoff/flaramp.toml")
-        self.runs.append(("extracted layout", "full sign-off run", record))
-        entries = read_values(self.full / "spec" / "values.csv")
-        reasons = {}
-        report = json.loads((self.full / "report.json").read_text(encoding="utf-8"))
-        items = report.get("checks", {}).get("spec", {}).get("items", [])
-        seen = {e["row"] for e in entries}
-        for name, row, _ in self.rows:
-            if name not in seen:
-                text = next((i.get("text", "") for i in items if i.get("name") == name), "")
-                reasons[name] = "no value" + (f": {text}" if text else " in values.csv")
-        self.full_entries = entries
-        return ["## Extracted layout", "",
-                "Every row of signoff/flaramp.toml from the full sign-off run on the extracted "
-                "core (capacitance only), but for the own_pz rows, whose bench (polezero) "
-                "reads the schematic in every run. Typical is the worst value at tt over the "
-                "row's conditions; min and max run over every corner and condition that the "
-                "row sets.", ""] + view_table(self.rows, entries, reasons)
 
-    def schematic(self, benches):
-        entries, reasons = [], {}
-        for bench in sorted({row_bench(row) for _, row, _ in self.rows}):
-            record = None
-            if bench in SCHEMATIC_ALWAYS:
-                names = {name for name, row, _ in self.rows if row_bench(row) == bench}
-                entries += [e for e in self.full_entries if e["row"] in names]
-                continue
-            if bench in benches:
-                record, values = self.datasheet_run(f"schematic_{bench}", "schematic")
-            why = None
-            if record is None:
-                why = "not run on the schematic"
-            else:
-                entries += values
-                if record["failed"]:
-                    why = f"run failed ({record['result']})"
-            if why:
-                for name, row, _ in self.rows:
-                    if row_bench(row) == bench and not any(e["row"] == name for e in entries):
-                        reasons[name] = why
-        return ["## Schematic", "",
-                "The same rows on the schematic (`--schematic`), one run a bench, at each "
-                "row's own corners; the own_pz rows are the full sign-off run's, whose bench "
-                "reads the schematic.", ""] + view_table(self.rows, entries, reasons)
+# TABLES
 
-    def model(self):
-        lines = ["## Model", ""]
-        folder = self.full / "spec" / "model"
-        points = sorted(p for p in folder.iterdir() if p.is_dir()) if folder.is_dir() else []
-        if not points:
-            lines.append("The model bench: not run in the full sign-off run.")
+def extracted_table(sources):
+    record = describe_signoff_run(sources.full, "signoff run signoff/flaramp.toml")
+    sources.runs.append(("extracted layout", "full sign-off run", record))
+    entries = sources.full_entries()
+    reasons = {}
+    report = json.loads((sources.full / "report.json").read_text(encoding="utf-8"))
+    items = report.get("checks", {}).get("spec", {}).get("items", [])
+    seen = {e["row"] for e in entries}
+    for name, row, _ in sources.rows:
+        if name not in seen:
+            text = next((i.get("text", "") for i in items if i.get("name") == name), "")
+            reasons[name] = "no value" + (f": {text}" if text else " in values.csv")
+    return ["## Extracted layout", "",
+            "Every row of signoff/flaramp.toml from the full sign-off run on the extracted "
+            "core (capacitance only), but for the own_pz rows, whose bench (polezero) "
+            "reads the schematic in every run. Typical is the worst value at tt over the "
+            "row's conditions; min and max run over every corner and condition that the "
+            "row sets.", ""] + view_table(sources.rows, entries, reasons)
+
+
+def schematic_table(sources):
+    entries, reasons = [], {}
+    for bench in sorted({row_bench(row) for _, row, _ in sources.rows}):
+        record = None
+        if bench in SCHEMATIC_ALWAYS:
+            names = {name for name, row, _ in sources.rows if row_bench(row) == bench}
+            entries += [e for e in sources.full_entries() if e["row"] in names]
+            continue
+        if bench in sources.benches:
+            record, values = sources.datasheet_run(f"schematic_{bench}", "schematic")
+        why = None
+        if record is None:
+            why = "not run on the schematic"
         else:
-            lines += ["The model bench's figures in the full sign-off run, one line a point.",
-                      "", "| point | " + " | ".join(MODEL_FIGURES) + " |",
-                      "|---|" + "---|" * len(MODEL_FIGURES)]
-            for point in points:
-                figures = {}
-                for log in ("run.log", "post.log", "command.log"):
-                    if (point / log).exists():
-                        figures.update(read_figures(point / log))
-                cells = [fmt(figures[f]) if f in figures else "not run" for f in MODEL_FIGURES]
-                lines.append(f"| {point.name} | " + " | ".join(cells) + " |")
-        lines.append("")
-        results = self.model_long / "results.md"
-        if results.exists():
-            stamp = datetime.datetime.fromtimestamp(results.stat().st_mtime,
-                                                    datetime.timezone.utc)
-            lines += [f"The model's long runs (`make model-long`, "
-                      f"{stamp.strftime('%Y-%m-%d %H:%M UTC')}), as that run wrote them:", ""]
-            for line in results.read_text(encoding="utf-8").splitlines():
-                lines.append("##" + line if line.startswith("#") else line)
-        else:
-            lines.append("The model's long runs: not run.")
-        return lines
+            entries += values
+            if record["failed"]:
+                why = f"run failed ({record['result']})"
+        if why:
+            for name, row, _ in sources.rows:
+                if row_bench(row) == bench and not any(e["row"] == name for e in entries):
+                    reasons[name] = why
+    return ["## Schematic", "",
+            "The same rows on the schematic (`--schematic`), one run a bench, at each "
+            "row's own corners; the own_pz rows are the full sign-off run's, whose bench "
+            "reads the schematic.", ""] + view_table(sources.rows, entries, reasons)
 
-    def polezero(self):
-        lines = ["## Pole-zero placement", ""]
-        folder = self.full / "spec" / "polezero"
-        points = sorted(p for p in folder.iterdir() if p.is_dir()) if folder.is_dir() else []
-        if not points:
-            return lines + ["The polezero bench: not run in the full sign-off run."]
-        lines += ["The compensation's equations on the schematic's operating point against "
-                  "the transfer function fitted to ngspice's loop gain on the same schematic "
-                  "(bench polezero in the full sign-off run): equation / ngspice = ratio, "
-                  "frequencies in MHz.", "",
-                  "| point | " + " | ".join(POLEZERO_FIGURES) + " |",
-                  "|---|" + "---|" * len(POLEZERO_FIGURES)]
-        values = []
+
+def model_table(sources):
+    lines = ["## Model", ""]
+    folder = sources.full / "spec" / "model"
+    points = sorted(p for p in folder.iterdir() if p.is_dir()) if folder.is_dir() else []
+    if not points:
+        lines.append("The model bench: not run in the full sign-off run.")
+    else:
+        lines += ["The model bench's figures in the full sign-off run, one line a point.",
+                  "", "| point | " + " | ".join(MODEL_FIGURES) + " |",
+                  "|---|" + "---|" * len(MODEL_FIGURES)]
         for point in points:
-            figures = read_figures(point / "command.log") if (point / "command.log").exists() \
-                else {}
-            cells = []
-            for name in POLEZERO_FIGURES:
-                unit = "" if name == "zeta" else "_mhz"
-                keys = (f"eq_{name}{unit}", f"ng_{name}{unit}", f"{name}_ratio")
-                if all(key in figures for key in keys):
-                    cells.append(" / ".join(fmt(figures[key]) for key in keys))
-                else:
-                    cells.append("not run")
+            figures = {}
+            for log in ("run.log", "post.log", "command.log"):
+                if (point / log).exists():
+                    figures.update(read_figures(point / log))
+            cells = [fmt(figures[f]) if f in figures else "not run" for f in MODEL_FIGURES]
             lines.append(f"| {point.name} | " + " | ".join(cells) + " |")
-            values.append((point.name, figures))
-        lines += ["", "The small-signal values behind the equations, from the same runs:", "",
-                  "| point | " + " | ".join(POLEZERO_VALUES) + " |",
-                  "|---|" + "---|" * len(POLEZERO_VALUES)]
-        for name, figures in values:
-            lines.append(f"| {name} | " + " | ".join(
-                fmt(figures[key]) if key in figures else "not run" for key in POLEZERO_VALUES)
-                + " |")
-        return lines
+    lines.append("")
+    results = sources.model_long / "results.md"
+    if results.exists():
+        stamp = datetime.datetime.fromtimestamp(results.stat().st_mtime, datetime.timezone.utc)
+        lines += [f"The model's long runs (`make model-long`, "
+                  f"{stamp.strftime('%Y-%m-%d %H:%M UTC')}), as that run wrote them:", ""]
+        for line in results.read_text(encoding="utf-8").splitlines():
+            lines.append("##" + line if line.startswith("#") else line)
+    else:
+        lines.append("The model's long runs: not run.")
+    return lines
 
-    def corner_sweep(self):
-        lines = ["## Loop against corner, temperature and supply", "",
-                 "UGF at 1 nF and phase margin at 0.15 and 1.5 nF, at 0.3 V output, on the "
-                 "extracted core. The corners come from the full sign-off run, the temperature "
-                 "and supply points from their own runs at tt.", "",
-                 "| point | UGF at 1 nF | PM at 0.15 nF | PM at 1.5 nF |", "|---|---|---|---|"]
-        for corner in CORNERS:
-            lines.append(self.loop_line(corner, self.full_entries, corner))
-        for name, key, points in (("loop_temp", "temp", ("-20", "27", "85")),
-                                  ("loop_vdd", "vdd", ("1.08", "1.2", "1.32"))):
-            record, entries = self.datasheet_run(name)
-            unit = "C" if key == "temp" else "V"
-            for point in points:
-                label = f"tt, {point} {unit}"
-                if record is None:
-                    lines.append(f"| {label} | not run | not run | not run |")
-                else:
-                    lines.append(self.loop_line(label, entries, "tt", **{key: point}))
-        return lines
 
-    @staticmethod
-    def loop_line(label, entries, corner, **extra):
-        def one(row, cload, unit):
-            found = [e["value"] for e in entries if e["row"] == row
-                     and matches(e, corner, cload=cload, vout="0.3", **extra)]
-            return f"{fmt(found[0])} {unit}" if found else "no value"
-        return (f"| {label} | {one('ugf', '1n', 'MHz')} | {one('pm', '150p', 'deg')} | "
-                f"{one('pm', '1.5n', 'deg')} |")
+def polezero_table(sources):
+    lines = ["## Pole-zero placement", ""]
+    folder = sources.full / "spec" / "polezero"
+    points = sorted(p for p in folder.iterdir() if p.is_dir()) if folder.is_dir() else []
+    if not points:
+        return lines + ["The polezero bench: not run in the full sign-off run."]
+    lines += ["The compensation's equations on the schematic's operating point against "
+              "the transfer function fitted to ngspice's loop gain on the same schematic "
+              "(bench polezero in the full sign-off run): equation / ngspice = ratio, "
+              "frequencies in MHz.", "",
+              "| point | " + " | ".join(POLEZERO_FIGURES) + " |",
+              "|---|" + "---|" * len(POLEZERO_FIGURES)]
+    values = []
+    for point in points:
+        figures = read_figures(point / "command.log") if (point / "command.log").exists() \
+            else {}
+        cells = []
+        for name in POLEZERO_FIGURES:
+            unit = "" if name == "zeta" else "_mhz"
+            keys = (f"eq_{name}{unit}", f"ng_{name}{unit}", f"{name}_ratio")
+            if all(key in figures for key in keys):
+                cells.append(" / ".join(fmt(figures[key]) for key in keys))
+            else:
+                cells.append("not run")
+        lines.append(f"| {point.name} | " + " | ".join(cells) + " |")
+        values.append((point.name, figures))
+    lines += ["", "The small-signal values behind the equations, from the same runs:", "",
+              "| point | " + " | ".join(POLEZERO_VALUES) + " |",
+              "|---|" + "---|" * len(POLEZERO_VALUES)]
+    for name, figures in values:
+        lines.append(f"| {name} | " + " | ".join(
+            fmt(figures[key]) if key in figures else "not run" for key in POLEZERO_VALUES)
+            + " |")
+    return lines
 
-    def startup(self):
-        lines = ["## Start-up against the supply's ramp time", "",
-                 "From VDD at 90% to OUT within 1% of 0.3 V, tt, 1.5 nF, extracted core "
-                 "(0 is an output already valid when VDD reaches 90%).", "",
-                 "| VDD ramp time | start-up time |", "|---|---|"]
-        record, entries = self.datasheet_run("startup_tr")
-        for ramp, words in (("1u", "1 us"), ("10u", "10 us"), ("100u", "100 us"),
-                            ("1m", "1 ms")):
+
+def loop_line(label, entries, corner, **extra):
+    def one(row, cload, unit):
+        found = [e["value"] for e in entries if e["row"] == row
+                 and matches(e, corner, cload=cload, vout="0.3", **extra)]
+        return f"{fmt(found[0])} {unit}" if found else "no value"
+    return (f"| {label} | {one('ugf', '1n', 'MHz')} | {one('pm', '150p', 'deg')} | "
+            f"{one('pm', '1.5n', 'deg')} |")
+
+
+def corner_sweep_table(sources):
+    lines = ["## Loop against corner, temperature and supply", "",
+             "UGF at 1 nF and phase margin at 0.15 and 1.5 nF, at 0.3 V output, on the "
+             "extracted core. The corners come from the full sign-off run, the temperature "
+             "and supply points from their own runs at tt.", "",
+             "| point | UGF at 1 nF | PM at 0.15 nF | PM at 1.5 nF |", "|---|---|---|---|"]
+    for corner in CORNERS:
+        lines.append(loop_line(corner, sources.full_entries(), corner))
+    for name, key, points in (("loop_temp", "temp", ("-20", "27", "85")),
+                              ("loop_vdd", "vdd", ("1.08", "1.2", "1.32"))):
+        record, entries = sources.datasheet_run(name)
+        unit = "C" if key == "temp" else "V"
+        for point in points:
+            label = f"tt, {point} {unit}"
             if record is None:
-                lines.append(f"| {words} | not run |")
+                lines.append(f"| {label} | not run | not run | not run |")
+            else:
+                lines.append(loop_line(label, entries, "tt", **{key: point}))
+    return lines
+
+
+def startup_table(sources):
+    lines = ["## Start-up against the supply's ramp time", "",
+             "From VDD at 90% to OUT within 1% of 0.3 V, tt, 1.5 nF, extracted core "
+             "(0 is an output already valid when VDD reaches 90%).", "",
+             "| VDD ramp time | start-up time |", "|---|---|"]
+    record, entries = sources.datasheet_run("startup_tr")
+    for ramp, words in (("1u", "1 us"), ("10u", "10 us"), ("100u", "100 us"), ("1m", "1 ms")):
+        if record is None:
+            lines.append(f"| {words} | not run |")
+            continue
+        found = [e["value"] for e in entries if e["row"] == "startup"
+                 and matches(e, "tt", tr_vdd=ramp)]
+        lines.append(f"| {words} | {fmt(found[0]) + ' us' if found else 'no value'} |")
+    return lines
+
+
+def ramp_table(sources):
+    lines = ["## Ramp INL against load", "",
+             "The 10-bit ramp (0.15 to 0.5 V in 10.24 us) from power-up, worst deviation "
+             "from the best straight line while the input lies between 0.2 and 0.45 V, "
+             "extracted core, full sign-off run (rows ramp and own_ramp_load).", "",
+             "| corner | 0.15 nF | 1 nF | 1.5 nF |", "|---|---|---|---|"]
+    for corner in CORNERS:
+        cells = []
+        for row, cload in (("own_ramp_load", "150p"), ("ramp", "1n"), ("own_ramp_load", "1.5n")):
+            found = [e["value"] for e in sources.full_entries() if e["row"] == row
+                     and matches(e, corner, cload=cload)]
+            cells.append(f"{fmt(found[0])} mV" if found else "no value")
+        lines.append(f"| {corner} | " + " | ".join(cells) + " |")
+    return lines
+
+
+def noise_psrr_table(sources):
+    names = (("noise", "en_10_nv", "nV/sqrt(Hz) at 10 Hz"),
+             ("noise", "en_1k_nv", "nV/sqrt(Hz) at 1 kHz"),
+             ("noise", "en_100k_nv", "nV/sqrt(Hz) at 100 kHz"),
+             ("noise", "vn_rms_uv", "uV rms, 1 Hz to 10 MHz"),
+             ("psrr", "psrr_1k_db", "dB PSRR at 1 kHz"),
+             ("psrr", "psrr_100k_db", "dB PSRR at 100 kHz"),
+             ("psrr", "psrr_1meg_db", "dB PSRR at 1 MHz"))
+    lines = ["## Noise and supply rejection", "",
+             "Unity-gain buffer at 0.3 V into 1 nF. The noise figures are estimates from "
+             ".noise (ngspice's devices are silent in transient), the source's 1 kohm kept "
+             "noiseless; each run first checks that a kit rppd gives its 4kTR.", "",
+             "| figure | view | " + " | ".join(CORNERS) + " |",
+             "|---|---|" + "---|" * len(CORNERS)]
+    views = (("extracted layout", {"noise": "noise_psrr", "psrr": "noise_psrr"}),
+             ("schematic", {"noise": "schematic_noise", "psrr": "schematic_psrr"}))
+    figures, records = {}, {}
+    for view, runs in views:
+        for bench, name in runs.items():
+            if name not in records:
+                records[name] = describe_datasheet_run(sources.datasheet, name, sources.full)
+                sources.runs.append((view, name, records[name]))
+            if records[name] is None:
                 continue
-            found = [e["value"] for e in entries if e["row"] == "startup"
-                     and matches(e, "tt", tr_vdd=ramp)]
-            lines.append(f"| {words} | {fmt(found[0]) + ' us' if found else 'no value'} |")
-        return lines
-
-    def ramp(self):
-        lines = ["## Ramp INL against load", "",
-                 "The 10-bit ramp (0.15 to 0.5 V in 10.24 us) from power-up, worst deviation "
-                 "from the best straight line while the input lies between 0.2 and 0.45 V, "
-                 "extracted core, full sign-off run (rows ramp and own_ramp_load).", "",
-                 "| corner | 0.15 nF | 1 nF | 1.5 nF |", "|---|---|---|---|"]
-        for corner in CORNERS:
-            cells = []
-            for row, cload in (("own_ramp_load", "150p"), ("ramp", "1n"),
-                               ("own_ramp_load", "1.5n")):
-                found = [e["value"] for e in self.full_entries if e["row"] == row
-                         and matches(e, corner, cload=cload)]
-                cells.append(f"{fmt(found[0])} mV" if found else "no value")
-            lines.append(f"| {corner} | " + " | ".join(cells) + " |")
-        return lines
-
-    def noise_psrr(self):
-        names = (("noise", "en_10_nv", "nV/sqrt(Hz) at 10 Hz"),
-                 ("noise", "en_1k_nv", "nV/sqrt(Hz) at 1 kHz"),
-                 ("noise", "en_100k_nv", "nV/sqrt(Hz) at 100 kHz"),
-                 ("noise", "vn_rms_uv", "uV rms, 1 Hz to 10 MHz"),
-                 ("psrr", "psrr_1k_db", "dB PSRR at 1 kHz"),
-                 ("psrr", "psrr_100k_db", "dB PSRR at 100 kHz"),
-                 ("psrr", "psrr_1meg_db", "dB PSRR at 1 MHz"))
-        lines = ["## Noise and supply rejection", "",
-                 "Unity-gain buffer at 0.3 V into 1 nF. The noise figures are estimates from "
-                 ".noise (ngspice's devices are silent in transient), the source's 1 kohm kept "
-                 "noiseless; each run first checks that a kit rppd gives its 4kTR.", "",
-                 "| figure | view | " + " | ".join(CORNERS) + " |",
-                 "|---|---|" + "---|" * len(CORNERS)]
-        views = (("extracted layout", {"noise": "noise_psrr", "psrr": "noise_psrr"}),
-                 ("schematic", {"noise": "schematic_noise", "psrr": "schematic_psrr"}))
-        figures, records = {}, {}
+            for corner in CORNERS:
+                post = sources.datasheet / name / "spec" / bench / corner / "post.log"
+                if post.exists():
+                    figures[(view, bench, corner)] = read_figures(post)
+    for bench, figure, words in names:
         for view, runs in views:
-            for bench, name in runs.items():
-                if name not in records:
-                    records[name] = describe_datasheet_run(self.datasheet, name, self.full)
-                    self.runs.append((view, name, records[name]))
-                if records[name] is None:
-                    continue
-                for corner in CORNERS:
-                    post = self.datasheet / name / "spec" / bench / corner / "post.log"
-                    if post.exists():
-                        figures[(view, bench, corner)] = read_figures(post)
-        for bench, figure, words in names:
-            for view, runs in views:
-                cells = []
-                for corner in CORNERS:
-                    if records[runs[bench]] is None:
-                        cells.append("not run")
-                        continue
-                    value = figures.get((view, bench, corner), {}).get(figure)
-                    cells.append(fmt(value) if value is not None else "no value")
-                lines.append(f"| {words} | {view} | " + " | ".join(cells) + " |")
-        return lines
-
-    def supply(self):
-        lines = ["## Supply current at every corner", "",
-                 "The whole IP's quiescent VDD current (row idd binds at tt alone) and the "
-                 "output stage's quiescent current, extracted core, 1 nF.", "",
-                 "| figure | " + " | ".join(CORNERS) + " |", "|---|" + "---|" * len(CORNERS)]
-        record, entries = self.datasheet_run("supply_corners")
-        for row, vout, words in (("idd", "0.15", "IDD at 0.15 V, uA"),
-                                 ("idd", "0.3", "IDD at 0.3 V, uA"),
-                                 ("idd", "0.5", "IDD at 0.5 V, uA"),
-                                 ("own_r17_iq", "0.3", "output stage at 0.3 V, uA")):
             cells = []
             for corner in CORNERS:
-                if record is None:
+                if records[runs[bench]] is None:
                     cells.append("not run")
                     continue
-                found = [e["value"] for e in entries if e["row"] == row
-                         and matches(e, corner, vout=vout)]
-                cells.append(fmt(found[0]) if found else "no value")
-            lines.append(f"| {words} | " + " | ".join(cells) + " |")
-        return lines
+                value = figures.get((view, bench, corner), {}).get(figure)
+                cells.append(fmt(value) if value is not None else "no value")
+            lines.append(f"| {words} | {view} | " + " | ".join(cells) + " |")
+    return lines
 
-    def area(self):
-        record = describe_signoff_run(self.core, "signoff run signoff/flaramp_core.toml")
-        self.runs.append(("drawn core", "core sign-off run", record))
-        report = json.loads((self.core / "report.json").read_text(encoding="utf-8"))
-        area = report.get("figures", {}).get("flaramp.area_um2")
-        if not isinstance(area, (int, float)):
-            raise TableError(f"{self.core}/report.json: no figure flaramp.area_um2")
-        return ["## Area", "", "| cell | area |", "|---|---|",
-                f"| flaramp (drawn core) | {area:.1f} um2 |"]
 
-    def document(self, benches):
-        sections = [self.extracted(), self.schematic(benches), self.model(), self.polezero(),
-                    self.corner_sweep(), self.startup(), self.ramp(), self.noise_psrr(),
-                    self.supply(), self.area()]
-        head = ["# flaramp datasheet tables", "",
-                f"This part is generated by `{GENERATOR}` from the runs in the table below. "
-                "The datasheet runs are made by `scripts/datasheet_runs.sh` "
-                "(`make datasheet-runs`).", "",
-                "## Runs", ""] + runs_table(self.runs)
-        body = []
-        for section in sections:
-            body += [""] + section
-        return "\n".join(head + body) + "\n"
+def supply_table(sources):
+    lines = ["## Supply current at every corner", "",
+             "The whole IP's quiescent VDD current (row idd binds at tt alone) and the "
+             "output stage's quiescent current, extracted core, 1 nF.", "",
+             "| figure | " + " | ".join(CORNERS) + " |", "|---|" + "---|" * len(CORNERS)]
+    record, entries = sources.datasheet_run("supply_corners")
+    for row, vout, words in (("idd", "0.15", "IDD at 0.15 V, uA"),
+                             ("idd", "0.3", "IDD at 0.3 V, uA"),
+                             ("idd", "0.5", "IDD at 0.5 V, uA"),
+                             ("own_r17_iq", "0.3", "output stage at 0.3 V, uA")):
+        cells = []
+        for corner in CORNERS:
+            if record is None:
+                cells.append("not run")
+                continue
+            found = [e["value"] for e in entries if e["row"] == row
+                     and matches(e, corner, vout=vout)]
+            cells.append(fmt(found[0]) if found else "no value")
+        lines.append(f"| {words} | " + " | ".join(cells) + " |")
+    return lines
+
+
+def area_table(sources):
+    record = describe_signoff_run(sources.core, "signoff run signoff/flaramp_core.toml")
+    sources.runs.append(("drawn core", "core sign-off run", record))
+    report = json.loads((sources.core / "report.json").read_text(encoding="utf-8"))
+    area = report.get("figures", {}).get("flaramp.area_um2")
+    if not isinstance(area, (int, float)):
+        raise TableError(f"{sources.core}/report.json: no figure flaramp.area_um2")
+    return ["## Area", "", "| cell | area |", "|---|---|",
+            f"| flaramp (drawn core) | {area:.1f} um2 |"]
+
+
+# DOCUMENT
+
+# The datasheet's tables in their order, each a function of the sources that returns its lines.
+# The runs table heads the document, so it lists the runs that these functions named.
+TABLES = (extracted_table, schematic_table, model_table, polezero_table, corner_sweep_table,
+          startup_table, ramp_table, noise_psrr_table, supply_table, area_table)
+
+
+def document(sources):
+    body = []
+    for table in TABLES:
+        body += [""] + table(sources)
+    head = ["# flaramp datasheet tables", "",
+            f"This part is generated by `{GENERATOR}` from the runs in the table below. "
+            "The datasheet runs are made by `scripts/datasheet_runs.sh` "
+            "(`make datasheet-runs`).", "",
+            "## Runs", ""] + runs_table(sources.runs)
+    return "\n".join(head + body) + "\n"
 
 
 BEGIN = f"<!-- BEGIN TABLES: generated by {GENERATOR}; edit the generator, not this part -->"
@@ -637,19 +664,27 @@ def schematic_benches(script):
 
 
 def main(argv):
-    parser = argparse.ArgumentParser(description="the datasheet's tables")
-    parser.add_argument("--config", default="signoff/flaramp.toml")
-    parser.add_argument("--full", default="build/signoff/flaramp")
-    parser.add_argument("--core", default="build/signoff/flaramp_core")
-    parser.add_argument("--datasheet", default="build/datasheet")
-    parser.add_argument("--model-long", default="build/model/long")
-    parser.add_argument("--runs-script", default="scripts/datasheet_runs.sh")
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--config", default="signoff/flaramp.toml",
+                        help="the configuration whose rows the tables list (default %(default)s)")
+    parser.add_argument("--full", default="build/signoff/flaramp",
+                        help="the full sign-off run's folder (default %(default)s)")
+    parser.add_argument("--core", default="build/signoff/flaramp_core",
+                        help="the core sign-off run's folder (default %(default)s)")
+    parser.add_argument("--datasheet", default="build/datasheet",
+                        help="the datasheet runs' folder (default %(default)s)")
+    parser.add_argument("--model-long", default="build/model/long",
+                        help="the model's long runs (default %(default)s)")
+    parser.add_argument("--runs-script", default="scripts/datasheet_runs.sh",
+                        help="the script whose BENCHES run on the schematic "
+                             "(default %(default)s)")
     parser.add_argument("--out", default="doc/datasheet.md",
                         help="the datasheet, whose tables lie between the BEGIN and END markers")
     args = parser.parse_args(argv)
     try:
-        tables = Tables(args.config, args.full, args.core, args.datasheet, args.model_long)
-        text = tables.document(schematic_benches(args.runs_script))
+        sources = Sources(args.config, args.full, args.core, args.datasheet, args.model_long,
+                          schematic_benches(args.runs_script))
+        text = document(sources)
     except (TableError, OSError, KeyError, tomllib.TOMLDecodeError,
             json.JSONDecodeError) as err:
         print(f"error: {err}", file=sys.stderr)

@@ -1,19 +1,4 @@
-"""deckgen.py: a bench deck made runnable by a command bench.
-
-signoff runs a plain deck itself, but a command bench (the model's parameter extraction, the
-pole-zero comparison) runs benches/*.sp on its own, so it must do what signoff does for a deck:
-include the corner's header and the netlist, and drop the deck's own copy of the cells.
-
-make_deck(bench_path, header_path, netlist_paths, params, after_op=None) returns the deck's text:
-- the title line kept, then `.include` of the header and of each netlist file;
-- the deck's `.include` of a file under cells/ dropped, other relative includes made absolute
-  (relative to the deck's folder);
-- the deck's .param lines replaced by one .param line: the deck's defaults updated by params,
-  without vdd, which the header sets (a parameter defined twice confuses ngspice);
-- after_op lines, if given, inserted after the deck's one `op` line in .control.
-A params key that the deck does not define, a deck without a title or with no or two `op`
-lines (when after_op is given), or a missing file raises DeckError.
-"""
+"""A bench deck made runnable by a command bench, with the corner's header and netlists."""
 
 import os
 import re
@@ -32,6 +17,9 @@ def _param_pairs(line):
 
 
 def make_deck(bench_path, header_path, netlist_paths, params, after_op=None):
+    """The deck's text as signoff would run it: the title, the header and the netlists included,
+    the deck's own cells dropped, its .param lines merged into one with params, and after_op's
+    lines after its one op line."""
     for path in [bench_path, header_path, *netlist_paths]:
         if not os.path.isfile(path):
             raise DeckError(f"missing file: {path}")
@@ -66,6 +54,7 @@ def make_deck(bench_path, header_path, netlist_paths, params, after_op=None):
         raise DeckError(f"{bench_path} defines no .param {', '.join(unknown)}")
     values = dict(defaults)
     values.update((name.lower(), str(value)) for name, value in params.items())
+    # The header sets vdd, and a parameter defined twice confuses ngspice.
     values.pop("vdd", None)
 
     if after_op is not None:

@@ -1,100 +1,4 @@
-"""loopgain.py: loop gain by Tian's double-injection probe (bench `loop`).
-
-Usage:
-    python3 scripts/loopgain.py [FILE] [--bandpass]
-
---bandpass: a loop closed through a capacitor, such as the local loop through Cb (bench
-`local`), whose |T| is below 1 at both ends of the sweep; prints ll_peak_db, ll_ugf_mhz,
-ll_pm_deg and ll_gm_db (see _bandpass_margins).
-
-FILE defaults to $SIGNOFF_DIR/tian.dat. Prints a0_db, ugf_mhz, pm_deg and gm_db as
-"name = number" lines, and '#' notes (every crossing found, and what stands in for a missing
-one). Any defect exits 1 with a message on stderr and prints no figure.
-
-Method: M. Tian, V. Visvanathan, J. Hantgan, K. Kundert, "Striving for small-signal stability",
-IEEE Circuits and Devices Magazine, 2001. The loop is broken at one point through which all of
-its feedback passes; the DC loop stays closed.
-
-The probe (copy these lines; X is the driving node, e.g. the amplifier's output OUT, and A the
-driven node, e.g. INN; the current is injected at X, and VTIAN's + terminal is at X):
-
-    VTIAN out inn DC 0 AC 1
-    ITIAN 0 out DC 0 AC 0
-
-The runs and the data file, in .control (after whatever power-up sets the operating point; the
-.save list, if any, must hold v(out), v(inn) and i(vtian)):
-
-    set wr_singlescale
-    set wr_vecnames
-    set numdgt=12
-    alter vtian acmag=1
-    alter itian acmag=0
-    ac dec 40 0.1 10g
-    set tian_run1 = $curplot
-    alter vtian acmag=0
-    alter itian acmag=1
-    ac dec 40 0.1 10g
-    let tian_vx1 = {$tian_run1}.v(out)
-    let tian_va1 = {$tian_run1}.v(inn)
-    let tian_i1 = {$tian_run1}.i(vtian)
-    let tian_vx2 = v(out)
-    let tian_va2 = v(inn)
-    let tian_i2 = i(vtian)
-    wrdata tian.dat tian_vx1 tian_va1 tian_i1 tian_vx2 tian_va2 tian_i2
-
-Run 1 injects a voltage (VTIAN AC 1, ITIAN AC 0), run 2 a current (VTIAN AC 0, ITIAN AC 1);
-in each, v(X), v(A) and the probe current i(vtian) (flowing from X through VTIAN into A) are
-written as complex vectors. The sweep's points per decade and range are the deck's (at least 10
-a decade; from 0.1 Hz or 1 Hz up to 10 GHz, where |T| is well below 1 and falling or level).
-
-Combination (the formula of Tian's paper as written for SPICE probes). With v1 = v(X) and i1 the
-probe current in run 1, v2 = v(X) and i2 in run 2,
-
-    D = 2 (i1 v2 - v1 i2) + v1 + i2,        T = D / (1 - D).
-
-In two-port terms (y-parameters of the rest of the circuit at X and A, currents into it), this
-is T = (y_xa + y_ax) / (y_xx + y_aa): symmetric in X and A, so the same T comes out when the
-probe is mirrored (current injected at A, VTIAN's + terminal at A); it is Bode's return ratio of
-the loop when nothing transmits backwards through the broken point (y_ax = 0), whatever the
-loading on either side. T is about +A0 at low frequency for a stable negative-feedback loop
-(Tian's paper calls -T the loop gain; the sign here is the return ratio's). A voltage-only
-(-v(X)/v(A), run 1) or current-only (i_X/i_A, run 2) ratio is right only when one side's
-impedance dominates; tests/test_loopgain.py shows them off on a loop loaded on both sides.
-
-Probe checks (each failure is an error): in run 1 v(X) - v(A) = 1 at every frequency (a probe
-reversed or an AC magnitude not 1 fails), in run 2 v(X) = v(A) (VTIAN not switched off fails),
-run 2 not all zero (ITIAN not switched on fails), and Re T > 0 at the lowest frequency (a
-positive-feedback loop, or a probe placed against the loop, fails).
-
-Figures:
-- a0_db: 20 log10 |T| at the sweep's lowest frequency (not extrapolated to DC).
-- ugf_mhz: the first downward crossing of |T| = 1, interpolated linearly in dB against log f.
-  |T| < 1 at the lowest frequency, no downward crossing, or |T| >= 1 at the sweep's top end
-  (the last crossing not seen) is an error.
-- pm_deg: 180 + phase of T (unwrapped from its value at the lowest frequency, which lies within
-  +-90 degrees) at every crossing of |T| = 1, down or up, interpolated in log f; the lowest is
-  printed.
-- gm_db: -20 log10 |T| at every crossing of the unwrapped phase through -180 (mod 360)
-  degrees where |T| < 1, interpolated in log f; the lowest is printed. Crossings where
-  |T| >= 1 (a conditionally stable loop) are listed as notes; but when they do not pair up
-  (down and up crossings of the negative real axis beyond -1 differ in number, so Nyquist's
-  count says the closed loop is unstable), the one with the smallest |T| stands as a
-  candidate too, and the printed figure is then <= 0 dB.
-- Above the sweep: |T| over the sweep's last decade must bound what lies beyond its top. If
-  |T| falls at the top, any -180 crossing beyond has at least the top's attenuation. If |T|
-  rises there but by at most 1 dB (LEVEL_DB), and stays at least 1 dB below 1, it is level:
-  the asymptote that a capacitive feedthrough across the break leaves far above the
-  devices' transit frequencies, and the bound is the last decade's least attenuation less
-  its rise once more. That bound is a GM candidate too, so gm_db is printed
-  even when the phase never reaches -180 in the sweep (with a note). A larger rise, or a
-  level too close to 1, leaves both margins undecided, unless the rise is a feedthrough far
-  below 1: at most 40 dB a decade (STEEP_DB) and, carried on at its own rate for one more
-  decade (BEYOND_DECADES, to 100 GHz, about the MOS devices' transit frequency, above which no
-  path through them has gain), still 20 dB (FAR_DB) below 1; the bound is then that extrapolated attenuation. Otherwise the script fails
-  (extend the sweep).
-  The decks therefore sweep to 10 GHz, where only that feedthrough is left. Below -200 dB
-  (FLOOR_DB) |T| is the rounding of the file's 12 digits and counts as -200 dB.
-"""
+"""Loop gain and its margins from the two runs of Tian's double-injection probe."""
 
 import argparse
 import cmath
@@ -114,7 +18,12 @@ VECTORS = ("tian_vx1", "tian_va1", "tian_i1", "tian_vx2", "tian_va2", "tian_i2")
 
 
 def tian_return_ratio(v1, va1, i1, v2, va2, i2):
-    """T at each point from the two runs' vectors; checks the probe (see the module's text)."""
+    """T at each point from the two runs' vectors, after checking that the probe is in place.
+
+    Run 1 injects a voltage (v(X) - v(A) = 1), run 2 a current (v(X) = v(A)); v is v(X) and i the
+    probe's current from X through VTIAN into A. T is symmetric in X and A, so a mirrored probe
+    gives the same T, and it is Bode's return ratio when nothing passes backwards through the
+    break."""
     t = []
     for k, (a, a_a, b, c, c_a, d) in enumerate(zip(v1, va1, i1, v2, va2, i2)):
         scale1 = max(1.0, abs(a), abs(a_a))
@@ -130,6 +39,7 @@ def tian_return_ratio(v1, va1, i1, v2, va2, i2):
         if c == 0 and d == 0:
             raise wrdata.MeasureError(
                 f"point {k}: run 2 is zero: the current injection is off")
+        # Tian's combination for SPICE probes: D = 2 (i1 v2 - v1 i2) + v1 + i2, T = D/(1 - D)
         dd = 2 * (b * c - a * d) + a + d
         if dd == 1:
             raise wrdata.MeasureError(f"point {k}: D = 1, T infinite")
@@ -166,10 +76,13 @@ def _at(xs, ys, k, x):
 
 
 def margins(freq, tvals, bandpass=False):
-    """Figures and notes from T(f); raises MeasureError (see the module's text).
+    """Figures and notes from T(f); raises MeasureError.
 
-    bandpass: a loop closed through a capacitor (the local loop through Cb), whose |T| is
-    below 1 at the lowest frequency and whose phase starts near +90 degrees; see --bandpass."""
+    The UGF is the first downward crossing of |T| = 1 and the phase margin the worst over every
+    crossing, both interpolated against log f. The gain margin is the worst over the -180 degree
+    crossings where |T| < 1 and the bound above the sweep (_beyond_sweep). bandpass: a loop
+    closed through a capacitor (the local loop through Cb), whose |T| is below 1 at the lowest
+    frequency and whose phase starts near +90 degrees."""
     if bandpass:
         return _bandpass_margins(freq, tvals)
     if any(f <= 0 for f in freq):
@@ -225,6 +138,8 @@ def _phase_margins(freq, tvals, notes):
                 beyond.append((-mag, f, direction))
                 notes.append(f"# phase {level:.0f} deg at {f:.6g} Hz with |T| = {mag:.3f} dB "
                              f"(>= 1): conditionally stable there")
+    # Crossings beyond -1 that do not pair up mean an unstable closed loop by Nyquist's count, so
+    # the worst of them stands as a gain margin of 0 dB or less.
     if sum(d for _, _, d in beyond) != 0:
         worst = max(beyond)
         gm_candidates.append((worst[0], worst[1]))
@@ -329,7 +244,7 @@ def read_tian(path):
 
 
 def measure(argv):
-    parser = argparse.ArgumentParser(description="loop gain from Tian's probe")
+    parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("file", nargs="?", help="wrdata file (default $SIGNOFF_DIR/tian.dat)")
     parser.add_argument("--bandpass", action="store_true",
                         help="a loop closed through a capacitor (the local loop through Cb); "

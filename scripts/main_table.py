@@ -1,35 +1,36 @@
-"""main_table.py: the main job's short table, from the lines that `signoff sim` prints.
+"""The main job's table: each figure that `signoff sim` printed beside its row's limit."""
 
-Usage:
-    python3 scripts/main_table.py LOG [LOG ...]
-
-Each LOG is the standard output of one `signoff sim` run, whose lines for a run read
-
-    BENCH CORNER NAME=VALUE ...: FIGURE=NUMBER, FIGURE=NUMBER, ...
-
-The table holds the loop at 0.15, 1 and 1.5 nF (map bench: UGF, phase margin, gain margin,
-DC gain), the 10-bit ramp into 1 nF (ramp bench: INL) and EN's wake-up into 1.5 nF (powerdown
-bench: wake-up time, supply current with EN low). A run that is missing, printed twice, or lacks
-one of its figures fails (exit 1), as does a line that names a run but can't be read.
-"""
-
+import argparse
+import math
 import re
 import sys
+import tomllib
+from pathlib import Path
 
+ROOT = Path(__file__).resolve().parent.parent
 RUN_LINE = re.compile(r"^(\w+) (\w+) ((?:\w+=\S+ ?)*): (.*)$")
 FIGURE = re.compile(r"^(\w+)=([-+0-9.eE]+)$")
+CORNER = "tt"
 
-# (bench, load) -> the figures printed for it: (figure, label, unit, format)
+# The map bench is the loop deck without rows, so its figures are judged by the loop's rows.
+ROW_BENCH = {"map": "loop"}
+
+# (bench, load, words, figure, label, format, rows that judge it)
 EXPECTED = (
-    ("map", "150p", (("ugf_mhz", "UGF", "MHz", "{:.3f}"), ("pm_deg", "phase margin", "deg", "{:.1f}"),
-                     ("gm_db", "gain margin", "dB", "{:.1f}"))),
-    ("map", "1n", (("ugf_mhz", "UGF", "MHz", "{:.3f}"), ("pm_deg", "phase margin", "deg", "{:.1f}"),
-                   ("a0_db", "DC gain", "dB", "{:.1f}"))),
-    ("map", "1.5n", (("ugf_mhz", "UGF", "MHz", "{:.3f}"), ("pm_deg", "phase margin", "deg", "{:.1f}"),
-                     ("gm_db", "gain margin", "dB", "{:.1f}"))),
-    ("ramp", "1n", (("inl_mv", "10-bit ramp INL", "mV", "{:.3f}"),)),
-    ("powerdown", "1.5n", (("t_ready_us", "wake-up after EN rises", "us", "{:.2f}"),
-                           ("idd_off_na", "supply with EN low", "nA", "{:.1f}"))),
+    ("map", "150p", "loop, 0.15 nF", "pm_deg", "phase margin", "{:.1f}", ("pm",)),
+    ("map", "150p", "loop, 0.15 nF", "gm_db", "gain margin", "{:.1f}", ("gm_150p",)),
+    ("local", "150p", "local loop, 0.15 nF", "ll_pm_deg", "phase margin", "{:.1f}",
+     ("own_r3_local_pm",)),
+    ("local", "150p", "local loop, 0.15 nF", "ll_gm_db", "gain margin", "{:.1f}",
+     ("own_r3_local_gm",)),
+    ("map", "1n", "loop, 1 nF", "ugf_mhz", "unity-gain frequency", "{:.3f}", ("ugf",)),
+    ("map", "1n", "loop, 1 nF", "a0_db", "DC gain", "{:.1f}", ("dc_gain",)),
+    ("map", "1.5n", "loop, 1.5 nF", "pm_deg", "phase margin", "{:.1f}", ("pm", "own_heavy_pm")),
+    ("ramp", "1n", "10-bit ramp, 1 nF", "inl_mv", "INL", "{:.3f}", ("ramp_tt", "own_ramp_1n")),
+    ("powerdown", "1.5n", "power-down (EN), 1.5 nF", "t_ready_us", "wake-up after EN rises",
+     "{:.2f}", ("own_pd_wake",)),
+    ("powerdown", "1.5n", "power-down (EN), 1.5 nF", "idd_off_na", "supply current with EN low",
+     "{:.1f}", ("own_pd_idd",)),
 )
 
 
@@ -37,8 +38,48 @@ class TableError(Exception):
     pass
 
 
+def spice_number(text):
+    text = str(text).strip().lower()
+    for suffix, scale in (("meg", 1e6), ("f", 1e-15), ("p", 1e-12), ("n", 1e-9), ("u", 1e-6),
+                          ("m", 1e-3), ("k", 1e3), ("g", 1e9)):
+        if text.endswith(suffix):
+            return float(text[:-len(suffix)]) * scale
+    return float(text)
+
+
+def same_value(a, b):
+    try:
+        return math.isclose(spice_number(a), spice_number(b), rel_tol=1e-9, abs_tol=1e-18)
+    except ValueError:
+        return str(a) == str(b)
+
+
+def read_toml(path):
+    try:
+        return tomllib.loads(Path(path).read_text(encoding="utf-8"))
+    except OSError as exc:
+        raise TableError(f"{path}: can't read: {exc}") from None
+    except tomllib.TOMLDecodeError as exc:
+        raise TableError(f"{path}: not TOML: {exc}") from None
+
+
+def load_rows(config):
+    """{name: row} of a signoff configuration and the file it includes."""
+    text = read_toml(config)
+    specs = list(text.get("spec", []))
+    if "include" in text:
+        # signoff reads an include relative to the project's root
+        specs = list(read_toml(ROOT / text["include"]).get("spec", [])) + specs
+    rows = {}
+    for row in specs:
+        if "name" not in row or "figure" not in row:
+            raise TableError(f"{config}: a [[spec]] without name or figure")
+        rows[row["name"]] = row
+    return rows
+
+
 def read_runs(paths):
-    """{(bench, cload): {figure: value}} from signoff sim's output lines."""
+    """{(bench, cload): (conditions, {figure: value})} from signoff sim's output lines."""
     runs = {}
     for path in paths:
         try:
@@ -51,7 +92,8 @@ def read_runs(paths):
             if not match or match.group(1).startswith("row"):
                 continue
             bench, conditions, figures = match.group(1), match.group(3), match.group(4)
-            cload = dict(item.split("=", 1) for item in conditions.split()).get("cload")
+            conditions = dict(item.split("=", 1) for item in conditions.split())
+            cload = conditions.get("cload")
             values = {}
             for item in figures.split(", "):
                 field = FIGURE.match(item.strip())
@@ -62,33 +104,76 @@ def read_runs(paths):
             key = (bench, cload)
             if key in runs:
                 raise TableError(f"{path}:{number}: {bench} at cload={cload} printed twice")
-            runs[key] = values
+            runs[key] = (conditions, values)
     return runs
 
 
-def table(runs):
-    rows = ["| bench | load | figure | value |", "|---|---|---|---|"]
-    for bench, cload, figures in EXPECTED:
-        values = runs.get((bench, cload))
-        if values is None:
+def check_row(row, bench, conditions):
+    """Refuse a row that does not judge this run: another figure, corner or condition."""
+    name = row["name"]
+    if row["figure"].split(".")[0] != ROW_BENCH.get(bench, bench):
+        raise TableError(f"row {name} judges {row['figure']}, not the {bench} bench")
+    if CORNER not in row.get("corners", [CORNER]):
+        raise TableError(f"row {name} does not run at {CORNER}")
+    if "min" not in row and "max" not in row:
+        raise TableError(f"row {name} has no limit")
+    for key, allowed in row.get("at", {}).items():
+        allowed = allowed if isinstance(allowed, list) else [allowed]
+        if key not in conditions:
+            raise TableError(f"row {name} sets {key}, which the {bench} run does not print")
+        if not any(same_value(conditions[key], value) for value in allowed):
+            raise TableError(f"row {name} holds {key} at {allowed}, the {bench} run at "
+                             f"{conditions[key]}")
+
+
+def limit_text(row):
+    bounds = " and ".join(f"{key} {row[key]:g}" for key in ("min", "max") if key in row)
+    return f"{bounds} {row.get('unit', '')}".rstrip()
+
+
+def meets(row, value):
+    return ("min" not in row or value >= row["min"]) and ("max" not in row or value <= row["max"])
+
+
+def table(runs, rows):
+    lines = ["| run | figure | value | limit | row | state |", "|---|---|---|---|---|---|"]
+    met = total = 0
+    for bench, cload, words, figure, label, form, names in EXPECTED:
+        if (bench, cload) not in runs:
             raise TableError(f"no run of {bench} at cload={cload}")
-        for name, label, unit, form in figures:
-            if name not in values:
-                raise TableError(f"{bench} at cload={cload} printed no {name}")
-            rows.append(f"| {bench} | {cload}F | {label} | {form.format(values[name])} {unit} |")
-    return rows
+        conditions, values = runs[(bench, cload)]
+        if figure not in values:
+            raise TableError(f"{bench} at cload={cload} printed no {figure}")
+        value = values[figure]
+        for name in names:
+            if name not in rows:
+                raise TableError(f"no row {name} in the configuration")
+            row = rows[name]
+            check_row(row, bench, conditions)
+            state = "met" if meets(row, value) else "missed"
+            met += state == "met"
+            total += 1
+            unit = row.get("unit", "")
+            kind = " (stretch)" if row.get("stretch") else ""
+            lines.append(f"| {words} | {label} | {form.format(value)} {unit} | "
+                         f"{limit_text(row)} | {name}{kind} | {state} |")
+    lines += ["", f"{met} of {total} limits met at {CORNER}."]
+    return lines
 
 
 def main(argv):
-    if not argv:
-        print("usage: main_table.py LOG [LOG ...]", file=sys.stderr)
-        return 2
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("logs", nargs="+", metavar="LOG",
+                        help="the standard output of one `signoff sim` run")
+    parser.add_argument("--config", default=str(ROOT / "signoff" / "flaramp.toml"),
+                        help="the configuration whose rows give the limits")
+    args = parser.parse_args(argv)
     try:
-        rows = table(read_runs(argv))
+        lines = table(read_runs(args.logs), load_rows(args.config))
     except TableError as exc:
         print(f"error: {exc}", file=sys.stderr)
         return 1
-    print("\n".join(rows))
+    print("\n".join(lines))
     return 0
 
 

@@ -1,4 +1,6 @@
 #!/usr/bin/env python3
+"""The datasheet's plots, from the sign-off and datasheet runs."""
+
 import argparse
 import math
 import statistics
@@ -12,6 +14,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import datasheet_table as tables  # noqa: E402
+import deck_times  # noqa: E402
 import loopgain  # noqa: E402
 import psrr  # noqa: E402
 import wrdata  # noqa: E402
@@ -140,6 +143,17 @@ def plot_loop_gain(sources, out):
     save(fig, out / "loop_gain.png")
 
 
+def step_axis(folder, scale, vin):
+    """A settle run's time axis from the step of its own deck (run.sp), and its saved window."""
+    try:
+        text = (Path(folder) / "run.sp").read_text(encoding="utf-8", errors="replace")
+        return deck_times.time_from_step(text, "VIN", scale, vin)
+    except OSError as err:
+        raise PlotError(f"{folder}/run.sp: can't read the run's deck: {err.strerror}") from None
+    except deck_times.DeckError as err:
+        raise PlotError(f"{folder}/run.sp: {err}") from None
+
+
 def plot_steps(sources, out):
     fig, axes = new_figure("300 mV step into 0.15 and 1.5 nF at tt (rows own_r4, own_r5)",
                            sources.full_label(), columns=2)
@@ -148,12 +162,13 @@ def plot_steps(sources, out):
         for cload, load in (("150p", "0.15 nF"), ("1.5n", "1.5 nF")):
             folder = sources.full_point("settle", f"tt_cload_{cload}_vend_{vend}_vstart_{vstart}")
             table = wrdata.read(str(folder / "step.dat"), min_points=20, allow_equal_scale=True)
-            t = [(x - 30e-6) * 1e6 for x in table.scale]
+            vin = table.real("v(insrc)")
+            t, window = step_axis(folder, table.scale, vin)
             axis.plot(t, table.real("v(out)"), color=COLOURS[cload], linewidth=1.2, label=load)
             if cload == "150p":
-                axis.plot(t, table.real("v(insrc)"), color="0.5", linewidth=0.8,
-                          linestyle="--", label="input source")
-        axis.set_xlim(-1, 15)
+                axis.plot(t, vin, color="0.5", linewidth=0.8, linestyle="--",
+                          label="input source")
+        axis.set_xlim(*window)
         axis.set_title(words, fontsize=8)
         axis.set_xlabel("time from the step (us)")
         axis.set_ylabel("OUT (V)")
@@ -317,11 +332,15 @@ PLOTS = (("loop_gain", plot_loop_gain), ("steps", plot_steps), ("ramp_inl", plot
 
 
 def main(argv):
-    parser = argparse.ArgumentParser(description="the datasheet's plots")
-    parser.add_argument("--full", default="build/signoff/flaramp")
-    parser.add_argument("--datasheet", default="build/datasheet")
-    parser.add_argument("--out", default="doc/plots")
-    parser.add_argument("names", nargs="*", help="only these plots")
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--full", default="build/signoff/flaramp",
+                        help="the full sign-off run's folder (default %(default)s)")
+    parser.add_argument("--datasheet", default="build/datasheet",
+                        help="the datasheet runs' folder (default %(default)s)")
+    parser.add_argument("--out", default="doc/plots",
+                        help="where the PNGs go (default %(default)s)")
+    parser.add_argument("names", nargs="*",
+                        help="only these plots: " + ", ".join(name for name, _ in PLOTS))
     args = parser.parse_args(argv)
     sources = Sources(args.full, args.datasheet)
     out = Path(args.out)

@@ -1,71 +1,4 @@
-"""polezero.py: the compensation's pole-zero placement by the equations, against ngspice.
-
-Usage:
-    python3 scripts/polezero.py                           command bench `polezero` (signoff)
-    python3 scripts/polezero.py --op LOG --tian FILE --cload C
-
-As a command bench it writes one deck in $SIGNOFF_DIR from benches/loop.sp (the unity-gain
-buffer at 0.3 V output into $SIGNOFF_CLOAD, Tian's probe between OUT and INN) with the corner's
-$SIGNOFF_HEADER, the schematic cells and replicas of the kit's passives, and runs ngspice once:
-the loop bench's power-up and operating point, then the devices' small-signal values and the
-replicas, then the loop gain (tian.dat). With --op and --tian it reads a log and a data file
-written so, and runs nothing. Prints, as "name = number" lines, the equations' values (eq_*),
-the values fitted to the loop gain by scripts/tfit.py (ng_*), their ratios (*_ratio, equation
-over ngspice) and the small-signal values used. Any failed run, missing or non-finite value, or
-garbled file exits 1 with a message on stderr and prints no figure.
-
-Equations (Z. Yan et al., "0.0045 mm2 15.8 uW three-stage amplifier driving 10x-wide
-(0.15-1.5 nF) capacitive loads with >50 degree phase margin", Electronics Letters, 2015,
-transfer functions (1) and (2)), written for the cells. The letter's Gmb is the gm of M7 and
-M8; here each reaches its node through a cascode (M7C into Y, M8C into V1) that passes the
-share alpha = gc/(gc + gds + gds') of its current, gc = gm + gmb of the cascode, gds and gds'
-the output conductances of the mirror device and its bleeder at D7 or D8. With alpha near 0.96
-at typical, G7 = alpha7 gm7 and G8 = alpha8 gm8 stand for Gmb. Likewise Gm1 is the gm of MI1
-and MI2 times the share that MCL and MCR take from the sinks and the pair at FL and FR.
-
-- Multiplier. The input's current iL leaves Y through MCL, Cb's current ic = s Cb (vo - vx)
-  enters X and leaves through Rb to Y, so vy = vx - Rb ic, and M7 returns G7 vx into Y:
-  ic - G7 vx - iL = 0. M8 puts -G8 vy into V1:
-      i8 = (G8/G7) iL + G8 (Rb - 1/G7) ic,    Cm = G8 (Rb - 1/G7) Cb = (Gmb Rb - 1) Cb.
-- GBW = Gm1/Cm.
-- Zero. With OUT held, ic = s Cb iL/(G7 + s Cb); adding the other side's current, straight into
-  V1 through MCR, V1 receives iL [(G8/G7)(1 + s Rb Cb) + 1 + s Cb/G7]/(1 + s Cb/G7), so
-      wz = (G7 + G8)/((G8 Rb + 1) Cb) = 2 Gmb/((Gmb Rb + 1) Cb).
-- Pole pair. With OUT as AC ground, X holds Cx and Y holds C_Y; KCL at X and at Y gives
-      s^2 Rb Cx C_Y + s (Cx + C_Y) + G7 = 0,
-      wp3^2 = G7/(Rb Cx C_Y),    zeta = (Cx + C_Y)/(2 sqrt(G7 Rb Cx C_Y)).
-  M7C adds a pole at D7, (gc + gds7 + gds(MBL))/C_D7, printed as a note; it lies over 20
-  times above wp3 at every corner, so the cubic is not solved.
-- Local loop. V1 -> OUT -> Cm -> V1 closes through GmT/(s CL) and Cm/Cp1, so it crosses 1 (the
-  first non-dominant pole) at wu = GmT Cm/(Cp1 CL).
-- GmT, V1 to OUT. MP gives gm(MP). MQ (gate V1) and MQR (gate R, AC ground: a diode's node)
-  share SQ over the tail MTQ, so with body effect MQ's drain current is
-      iq = gm_q (gm_qr + gmb_qr)/(gm_q + gmb_q + gm_qr + gmb_qr) v1;
-  MA to MB mirrors it into V2 by gm(MB)/gm(MA) (1:2), and ML copies M12 by gm(ML)/gm(M12):
-      GmT = gm(MP) + iq/v1 gm(MB)/gm(MA) gm(ML)/gm(M12).
-  Both paths sink more from OUT as V1 rises. The second one has poles at V2 (M12's diode) and
-  at A (MA's diode), printed as notes; above V2's pole GmT falls towards gm(MP), so at light
-  load, where wu comes near it, the equation places wu high.
-
-Node capacitances, from PSP's outputs at the operating point: cgg, cdd and css are intrinsic
-and leave out the overlaps (cgsol, cgdol) and the junctions (cjs, cjd). An AC check on one
-device gives its gate's capacitance as cgg + cgsol + cgdol and its drain's as
-cdd + cjd + cgdol, each against all other terminals held. So a gate counts cgg + cgsol + cgdol,
-a drain cdd + cjd + cgdol and a source css + cjs + cgsol.
-- Cx: Cb + M7's gate + Rb's share at X.
-- C_Y: M8's gate + the drains of M7C and MCL + Rb's share at Y.
-- Cp1: XCP1A and XCP1B + the drains of MCR and M8C + the gates of MP and MQ. MP's gate-drain
-  part is counted as to ground, since OUT moves by only Cp1/Cm of V1's swing at wu.
-- C_D7: the drains of M7 and MBL + M7C's source. V2: the gates of M12 and ML, the drains of
-  M12, MB and MPF, and CV2's plates (fa_gm2; a record read with --op predates them). A: the
-  gates of MA and MB and the drains of MA and MQ.
-Rb, Cb and Cp1's plates (and CV2's, from fa_gm2) come from replicas of the cells' own rppd and
-cap_cmim instances (same parameters) at the corner: a DC current of RB_TEST_A into the rppd,
-the voltage across it read from the current source, and an AC current into each cap_cmim and
-into an rppd with both ends joined (its capacitance to the substrate, half of it counted at
-each end), C = Im(1/v)/w at CAP_TEST_HZ. The rppd's resistance moves by 2e-6 between 0 and
-0.7 V against its substrate, so the replica sits at ground.
-"""
+"""The compensation's pole-zero equations against the loop gain that ngspice gives."""
 
 import argparse
 import math
@@ -96,6 +29,9 @@ RB_TEST_A = 10e-9  # 1 mV across Rb's replica
 CAP_TEST_HZ = 1e6
 SHUNT_OHM = 1e9  # DC path of the AC replicas' nodes; Im(1/v) leaves it out
 
+# PSP's cgg, cdd and css are intrinsic and leave out the overlaps and junctions. An AC check on
+# one device gives its gate's capacitance as cgg + cgsol + cgdol and its drain's as
+# cdd + cjd + cgdol, each against all other terminals held.
 GATE = ("cgg", "cgsol", "cgdol")
 DRAIN = ("cdd", "cjd", "cgdol")
 SOURCE = ("css", "cjs", "cgsol")
@@ -145,9 +81,16 @@ def spice_number(text):
 
 
 # EQUATIONS
+# Transfer functions (1) and (2) of Z. Yan et al., "0.0045 mm2 15.8 uW three-stage amplifier
+# driving 10x-wide (0.15-1.5 nF) capacitive loads with >50 degree phase margin" (Electronics
+# Letters, 2015), written for the cells. The letter's Gmb is the gm of M7 and M8, each reaching
+# its node through a cascode that passes the share gc/(gc + gds + gds') of its current.
 
 def gmt_of(gm_mp, gm_q, gmb_q, gm_qr, gmb_qr, gm_a, gm_b, gm_12, gm_l):
-    """V1 to OUT: MP, and MQ against MQR through MA:MB and M12:ML, in S."""
+    """V1 to OUT: MP, and MQ against MQR through MA:MB and M12:ML, in S.
+
+    The second path has poles at V2 and A, above which GmT falls towards gm(MP), so at light
+    load the local loop's crossing from GmT at DC lands high."""
     share = (gm_qr + gmb_qr) / (gm_q + gmb_q + gm_qr + gmb_qr)
     return gm_mp + gm_q * share * (gm_b / gm_a) * (gm_l / gm_12)
 
@@ -160,6 +103,8 @@ def equations(gm1, g7, g8, rb, cb, cx, cy, cp1, gmt, cload):
     values = [gm1, g7, g8, rb, cb, cx, cy, cp1, gmt, cload]
     if not all(isinstance(v, (int, float)) and math.isfinite(v) and v > 0 for v in values):
         raise MeasureError(f"the equations need positive finite values, got {values}")
+    # Cm = (Gmb Rb - 1) Cb when G7 = G8. The pair takes OUT as AC ground, and M7C's pole at D7,
+    # over 20 times above it at every corner, is printed as a note and left out.
     cm = g8 * (rb - 1 / g7) * cb
     if cm <= 0:
         raise MeasureError(f"Cm = {cm:.4g} F: Gmb*Rb = {g7 * rb:.4g} does not exceed 1")
@@ -237,6 +182,8 @@ def v2_plates(path=GM2_CELL):
 
 def replica_netlist(roles):
     """Top-level replicas of the passives: Rb with a DC current, every instance with an AC one."""
+    # The rppd moves by 2e-6 between 0 and 0.7 V against its substrate, so Rb's replica sits at
+    # ground. A replica with both ends joined gives Rb's capacitance, half of it at each end.
     _, rb_params = roles["rb"][0]
     test = f"{RB_TEST_A:g}"
     lines = [
@@ -364,6 +311,7 @@ def small_signal(values, roles):
         "cb": cb,
         "cx": cb + node(gates=["m7"]) + rb_c / 2,
         "cy": node(gates=["m8"], drains=["m7c", "mcl"]) + rb_c / 2,
+        # MP's gate-drain part counts as to ground, since OUT moves by only Cp1/Cm of V1's swing
         "cp1": cp1_plates + node(gates=["mp", "mq"], drains=["mcr", "m8c"]),
         "cp1_plates": cp1_plates,
         "gmt": gmt_of(get("mp", "gm"), get("mq", "gm"), get("mq", "gmb"), get("mqr", "gm"),
@@ -500,7 +448,9 @@ def check_conditions():
 
 
 def measure(argv):
-    parser = argparse.ArgumentParser(description="pole-zero equations against ngspice")
+    parser = argparse.ArgumentParser(
+        description=__doc__ + " As signoff's command bench it simulates the schematic in "
+        "$SIGNOFF_DIR, and with --op, --tian and --cload it reads a record and runs nothing.")
     parser.add_argument("--op", help="an ngspice log with the pz_ values (runs nothing)")
     parser.add_argument("--tian", help="the loop gain's Tian-probe data file, with --op")
     parser.add_argument("--cload", help="the load, with --op (e.g. 150p)")

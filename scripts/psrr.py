@@ -1,3 +1,5 @@
+"""Supply rejection at three frequencies, from an AC run with the source on VDD."""
+
 import argparse
 import math
 import sys
@@ -32,7 +34,7 @@ def value_at(freq, values, f):
 
 
 def measure(argv):
-    parser = argparse.ArgumentParser(description="supply rejection from an AC run on VDD")
+    parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("file", nargs="?", help="wrdata file (default $SIGNOFF_DIR/psrr.dat)")
     parser.add_argument("--supply", default="v(vdd)", help="supply vector")
     parser.add_argument("--out", dest="vout", default="v(out)", help="output vector")

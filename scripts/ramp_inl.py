@@ -1,27 +1,4 @@
-"""ramp_inl.py: linearity of the buffered ramp (bench `ramp`, figure inl_mv).
-
-Usage:
-    python3 scripts/ramp_inl.py [FILE] [--in v(insrc)] [--out v(out)] [--lo 0.2] [--hi 0.45]
-                                [--points 2000]
-
-FILE defaults to $SIGNOFF_DIR/ramp.dat, a wrdata file (wr_singlescale, wr_vecnames; add
-`set numdgt=12`) holding time, the ideal ramp source's node and v(out):
-
-    wrdata ramp.dat v(insrc) v(out)
-
-The window is where the input lies between --lo and --hi volts: from its first crossing of the
-level it meets first to its next crossing of the other level (a rising or a falling ramp; the
-input must move monotonically in between). v(out) is resampled by linear interpolation onto a
-uniform grid of --points intervals across the window (ngspice's time steps are uneven, and a
-least-squares fit on them would weigh the dense parts more), and a straight line in time is fitted
-to it by least squares. Prints
-    inl_mv = ...        largest |v(out) - line| in mV, over the grid and over every simulated
-                        sample inside the window
-    gain_err_pct = ...  100 * (fitted slope of v(out) / fitted slope of the input - 1)
-    lag_mv = ...        mean of v(out) - input over the grid, in mV (negative: the output
-                        trails a rising ramp)
-and '#' notes. Any defect exits 1 with a message on stderr and prints no figure.
-"""
+"""Linearity of the buffered ramp against its best straight line in time."""
 
 import argparse
 import bisect
@@ -88,7 +65,9 @@ def ramp_linearity(t, vin, vout, lo=0.2, hi=0.45, points=2000):
     if len(inside) < 10:
         raise wrdata.MeasureError(
             f"only {len(inside)} simulated samples inside the window: refine the time step")
-    # Shift time to the window's start for a well-conditioned fit.
+    # ngspice's time steps are uneven and a fit on them would weigh the dense parts more, so the
+    # output is resampled onto a uniform grid. Time starts at the window for a well-conditioned
+    # fit.
     grid = [t_start + (t_end - t_start) * j / points for j in range(points + 1)]
     xs = [g - t_start for g in grid]
     out = [interp(t, vout, g) for g in grid]
@@ -106,7 +85,7 @@ def ramp_linearity(t, vin, vout, lo=0.2, hi=0.45, points=2000):
 
 
 def measure(argv):
-    parser = argparse.ArgumentParser(description="ramp linearity (INL) of the buffered ramp")
+    parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("file", nargs="?", help="wrdata file (default $SIGNOFF_DIR/ramp.dat)")
     parser.add_argument("--in", dest="vin", default="v(insrc)", help="ideal ramp vector")
     parser.add_argument("--out", dest="vout", default="v(out)", help="output vector")

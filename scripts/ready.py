@@ -1,26 +1,4 @@
-"""ready.py: start-up time after the supply ramp (bench `startup`, figure t_ready_us).
-
-Usage:
-    python3 scripts/ready.py [FILE] [--vdd v(vdd)] [--out v(out)] [--target 0.3] [--tol-pct 1]
-                             [--hold-pct 5]
-
-FILE defaults to $SIGNOFF_DIR/startup.dat, a wrdata file (wr_singlescale, wr_vecnames) holding
-time, the supply node and v(out):
-
-    wrdata startup.dat v(vdd) v(out)
-
-t90 is the first time v(vdd) reaches 90% of its final value (its last sample; the supply must
-start below that). The output is ready from the first time after which |v(out) - target| stays
-within tol-pct % of the target to the end of the record (interpolated on the band's edge).
-Prints
-    t_ready_us = ...   (ready time - t90) in us. An output already ready at t90 prints 0, with a
-                       '#' note of how early it was: the row asks for the time from VDD at 90% to
-                       a valid output, and a valid output at t90 needs none (a negative figure
-                       would read as a pass by sign alone).
-and '#' notes. Fails (exit 1, no figure) if the output is outside the band at the end of the
-record, if it has not stayed inside for the last --hold-pct % of the record (the record must show
-that it stays), if the supply does not ramp, or on any defect of the file.
-"""
+"""Time from the supply (or EN) at 90% to the output within its band for good."""
 
 import argparse
 import bisect
@@ -60,6 +38,7 @@ def ready_time(t, vdd, vout, target=0.3, tol_pct=1.0, hold_pct=5.0):
         edge = target + (tol if vout[last] > target else -tol)
         y0, y1 = vout[last], vout[last + 1]
         t_in = t[last] + (edge - y0) / (y1 - y0) * (t[last + 1] - t[last])
+    # The record must show that the output stays in the band.
     t_hold = tail_start(t, hold_pct / 100)
     if t_in > t_hold:
         raise wrdata.MeasureError(
@@ -70,7 +49,7 @@ def ready_time(t, vdd, vout, target=0.3, tol_pct=1.0, hold_pct=5.0):
 
 
 def measure(argv):
-    parser = argparse.ArgumentParser(description="start-up time after the supply ramp")
+    parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("file", nargs="?", help="wrdata file (default $SIGNOFF_DIR/startup.dat)")
     parser.add_argument("--vdd", default="v(vdd)", help="supply vector")
     parser.add_argument("--out", dest="vout", default="v(out)", help="output vector")
@@ -86,6 +65,8 @@ def measure(argv):
     lines = [f"# VDD at 90% of {r['vdd_final']:.6g} V at {r['t90'] * 1e6:.6g} us; output within "
              f"{r['tol'] * 1e3:.4g} mV of {args.target:.6g} V from {r['t_in'] * 1e6:.6g} us"
              + (" (the whole record)" if r["always_in"] else "")]
+    # A negative figure would meet the row's max by its sign alone, so an output that is ready
+    # before the supply reaches 90% prints 0 with a note.
     t_ready = r["t_ready"]
     if t_ready < 0:
         lines.append(f"# output ready {-t_ready * 1e6:.6g} us before VDD reached 90%: printed as 0")

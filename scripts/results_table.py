@@ -1,18 +1,5 @@
 #!/usr/bin/env python3
-"""results_table.py: the README's results table, from a signoff run's values.
-
-Usage:
-    python3 scripts/results_table.py [VALUES_CSV] [--config signoff/flaramp.toml]
-
-VALUES_CSV defaults to build/signoff/flaramp/spec/values.csv (written by `signoff run`). For
-each row of the configuration (the locked rows first, then the project's own), one line with
-the worst value at each corner and whether it meets the row's limit there. A corner where
-values.csv holds fewer values than the row's runs says so ("n of m runs gave no value"). In the
-runs seen so far, signoff leaves a row out of values.csv altogether when one of its runs gave no
-value; such a row's cells say "see note" and the signoff report's text for the row (report.json)
-follows the table. Prints a Markdown table. Fails (exit 1) on a missing or garbled
-file, a row name it does not know, or a value that is not a number.
-"""
+"""The README's results table, from a sign-off run's values.csv and report.json."""
 
 import argparse
 import csv
@@ -90,6 +77,8 @@ def table(values_csv, config, report=None):
         kind += " (stretch)" if row.get("stretch") else ""
         cells = []
         wanted = row.get("corners", corners)
+        # signoff leaves a row out of values.csv altogether when one of its runs gave no value,
+        # so such a row points to its text in the report.
         if not any((name, c) in found for c in corners) and name in items and "no value" in items[name]:
             out.append(f"| {name}{kind} | {limit} {unit} | "
                        + " | ".join("see note" if c in wanted else "not a row here"
@@ -127,10 +116,14 @@ def table(values_csv, config, report=None):
 
 
 def main(argv):
-    parser = argparse.ArgumentParser(description="the README's results table")
-    parser.add_argument("values", nargs="?", default="build/signoff/flaramp/spec/values.csv")
-    parser.add_argument("--config", default="signoff/flaramp.toml")
-    parser.add_argument("--report", default="build/signoff/flaramp/report.json")
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("values", nargs="?", default="build/signoff/flaramp/spec/values.csv",
+                        help="the run's values.csv (default %(default)s)")
+    parser.add_argument("--config", default="signoff/flaramp.toml",
+                        help="the configuration whose rows the table lists (default %(default)s)")
+    parser.add_argument("--report", default="build/signoff/flaramp/report.json",
+                        help="the run's report, for the rows left out of values.csv "
+                             "(default %(default)s)")
     args = parser.parse_args(argv)
     try:
         print(table(args.values, args.config, args.report))

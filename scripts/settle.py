@@ -1,23 +1,4 @@
-"""settle.py: 1% settling time of a step (bench `settle`, figure t_settle_us).
-
-Usage:
-    python3 scripts/settle.py [FILE] [--in v(insrc)] [--out v(out)] [--tol VOLTS]
-
-FILE defaults to $SIGNOFF_DIR/step.dat, a wrdata file (wr_singlescale, wr_vecnames) holding
-time, the input source's node (before the source resistance) and v(out), e.g.
-
-    wrdata step.dat v(insrc) v(out)
-
-Prints
-    t_settle_us = ...   time from the input's 50% crossing (t0) to the last time the output is
-                        outside final +- tol, interpolated on the band's edge, in us
-    direction = 1|-1    1 for a rising step, -1 for a falling one
-and '#' notes. The step is the input's change from the record's first to its last sample; tol is
-1% of its size unless --tol is given; the final value is the output's last sample, and the last
-5% of the record must move less than tol/4 (else: not settled, error). The record must hold one
-step (one 50% crossing of the input), and the output must follow it (sigtools.analyse_step).
-Any defect exits 1 with a message on stderr and prints no figure.
-"""
+"""Settling time of a step, from a wrdata file of the input source and the output."""
 
 import sys
 
@@ -48,7 +29,7 @@ def settle_time(t, vin, vout, tol=None):
 
 
 def measure(argv):
-    t, vin, vout, tol = read_step(argv, "1% settling time of a step",
+    t, vin, vout, tol = read_step(argv, __doc__,
                                   "settling band in volts (default 1%% of the input's step)")
     ts, s = settle_time(t, vin, vout, tol=tol)
     kind = "rising" if s.direction > 0 else "falling"

@@ -1,22 +1,4 @@
-"""Small numeric helpers shared by the measurement scripts (pure standard library).
-
-interp(xs, ys, x)              linear interpolation on a non-decreasing grid
-crossings(xs, ys, level)       every crossing of a level, interpolated, with its direction
-analyse_step(t, vin, vout)     the step that settle.py and overshoot.py both measure
-read_step(argv, description, tol_help)  their common command line and data file
-
-A step record (analyse_step) is read as follows, and refused (MeasureError) when it is not one:
-- the step is the input's change from its first to its last sample; smaller than min_step
-  (default 0.1 mV) is no step;
-- t0 is the input's one crossing of its 50% level (more than one crossing is refused);
-- tol is 1% of the step's size unless given;
-- the output's final value is its last sample; the last 5% of the record (by time) must move
-  less than tol/4 on the output and on the input, else the record ends before it settled;
-- t0 must lie before that last 5%;
-- the output must move in the step's direction by at least half the step, from its value just
-  before the input left its initial value (1% of the step) to its final value (these are
-  buffers: anything else is a wrong vector or a dead circuit).
-"""
+"""Numeric helpers and the step record that the measurement scripts share."""
 
 import argparse
 import bisect
@@ -72,7 +54,13 @@ def tail_start(t, fraction):
 
 
 def analyse_step(t, vin, vout, tol=None, min_step=1e-4, tail=0.05):
-    """Read a step record (see the module's text); returns a Step or raises MeasureError."""
+    """A step record read as settle.py and overshoot.py measure it; MeasureError if it is none.
+
+    The step is the input's change from its first to its last sample, t0 its one crossing of the
+    50% level, and tol 1% of the step unless given. The output's final value is its last sample,
+    and over the record's last 5% the output and the input must move less than tol/4. The output
+    must follow the step by at least half of it, since these are buffers and anything else is a
+    wrong vector or a dead circuit."""
     if not (len(t) == len(vin) == len(vout)):
         raise MeasureError("internal: vectors of unequal length")
     if t[-1] <= t[0]:

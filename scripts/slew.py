@@ -1,27 +1,4 @@
-"""slew.py: slew each way, and the output's reach (bench `slew`).
-
-Usage:
-    python3 scripts/slew.py [FILE] [--in v(insrc)] [--out v(out)]
-
-FILE defaults to $SIGNOFF_DIR/slew.dat, a wrdata file (wr_singlescale, wr_vecnames, numdgt=12)
-holding time, the input source's node and v(out). The input must make exactly four edges, in
-this order: up from a low level to a high one, back down to the low level, up to its highest
-level (the supply, which overdrives the buffer), and down to its lowest (0 V). An edge is a
-change of more than EDGE_V between two samples, and it runs from the last sample where the input
-was still (moving less than FLAT_V a sample) to the next one.
-
-For the first two edges the output's transition runs from its value at the edge to its settled
-value before the next edge (the mean of the segment's last 5%, which must move less than
-SETTLED_V). Prints
-    sr_rise_v_per_us, sr_fall_v_per_us   the mean slope between the output's first 20% and 80%
-                                         crossings of that transition
-    sr_rise_peak_v_per_us, sr_fall_peak_v_per_us
-                                         the steepest slope over any PEAK_WINDOW of it
-    vout_max_v, vout_min_v               the output just before the fourth edge and at the end:
-                                         what it reaches in that time, since it still creeps
-                                         towards the rails
-Any defect exits 1 with a message on stderr and prints no figure.
-"""
+"""Slew rate each way and the output's reach, from the slew bench's four input edges."""
 
 import argparse
 import bisect
@@ -96,10 +73,10 @@ def transition(t, vout, t_edge, t_next, what):
 
 
 def measure(argv):
-    parser = argparse.ArgumentParser(description="slew each way and the output's reach")
+    parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("file", nargs="?", help="wrdata file (default $SIGNOFF_DIR/slew.dat)")
-    parser.add_argument("--in", dest="vin", default="v(insrc)")
-    parser.add_argument("--out", dest="vout", default="v(out)")
+    parser.add_argument("--in", dest="vin", default="v(insrc)", help="input source's vector")
+    parser.add_argument("--out", dest="vout", default="v(out)", help="output vector")
     args = parser.parse_args(argv)
     table = wrdata.read(wrdata.data_path(args.file, "slew.dat"), min_points=50)
     t, vin, vout = table.scale, table.real(args.vin), table.real(args.vout)

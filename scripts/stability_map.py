@@ -1,4 +1,6 @@
 #!/usr/bin/env python3
+"""The stability map's table and plot, from a signoff sim run over line resistance and load."""
+
 import argparse
 import math
 import re
@@ -234,8 +236,7 @@ def values(text, name):
 
 
 def main(argv):
-    parser = argparse.ArgumentParser(description="the stability map from a signoff sim run "
-                                     "of the bench map")
+    parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--run", required=True, help="the signoff sim run's folder (its --out)")
     parser.add_argument("--corners", required=True, help="corners, with commas between them")
     parser.add_argument("--rline", required=True, help="line resistances in ohm, rising")

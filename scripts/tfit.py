@@ -1,25 +1,6 @@
-"""tfit.py: the amplifier's transfer function fitted to a measured loop gain.
+"""The amplifier's transfer function fitted to a loop gain from Tian's probe."""
 
-Usage:
-    python3 scripts/tfit.py [FILE]
-
-FILE is a Tian-probe data file (scripts/loopgain.py; default $SIGNOFF_DIR/tian.dat). The form
-is the ECMC reference letter's transfer function (2) (Z. Yan et al., "0.0045 mm2 15.8 uW
-three-stage amplifier driving 10x-wide (0.15-1.5 nF) capacitive loads with >50 degree phase
-margin", Electronics Letters, 2015), with the capacitor multiplier's pair as poles and the
-parallel compensation's pole left out:
-
-    A(s) = A0 (1 + s/wz) / [(1 + s/wpd) (1 + s/wu) (1 + 2 zeta s/wp3 + s^2/wp3^2)]
-
-wpd the dominant pole, wz the left-half-plane zero, wu the local loop's crossing (the first
-non-dominant pole), wp3 and zeta the multiplier's pair. The fit minimises the complex log error
-log(A/T) (magnitude in nepers, phase in radians, equal weights) over the band where
-|T| >= BAND_DB, by Levenberg-Marquardt on the logarithms of the six values, started from the
-best point of a coarse grid. Prints a0_db, fpd_hz, fz_hz, fu_hz, fp3_hz, zeta_p3, gbw_mhz,
-the fit's rms_db and rms_deg, and the fitted form's own ugf_mhz and pm_deg. A fit whose
-residual exceeds RMS_DB_MAX or RMS_DEG_MAX fails, as does a garbled file.
-"""
-
+import argparse
 import itertools
 import math
 import os
@@ -37,6 +18,11 @@ RMS_DEG_MAX = 8.0  # ... or in phase does not describe the loop
 KEYS = ("a0", "fpd_hz", "fz_hz", "fu_hz", "fp3_hz", "zeta_p3")
 
 
+# The form is the transfer function (2) of Z. Yan et al., "0.0045 mm2 15.8 uW three-stage
+# amplifier driving 10x-wide (0.15-1.5 nF) capacitive loads with >50 degree phase margin"
+# (Electronics Letters, 2015), with the multiplier's pair as poles and the parallel
+# compensation's pole left out:
+#   A(s) = A0 (1 + s/wz) / [(1 + s/wpd) (1 + s/wu) (1 + 2 zeta s/wp3 + s^2/wp3^2)]
 def response(params, freq):
     """A(j 2 pi f) of the fitted form."""
     s = 2j * math.pi * np.asarray(freq, dtype=float)
@@ -56,6 +42,7 @@ def _unpack(x):
     return dict(zip(KEYS, np.exp(x)))
 
 
+# Magnitude in nepers and phase in radians, weighted equally.
 def _residual(x, freq, tvals):
     err = np.log(response(_unpack(x), freq) / tvals)
     return np.concatenate([err.real, err.imag])
@@ -176,7 +163,11 @@ def figures(params):
 
 
 def measure(argv):
-    path = wrdata.data_path(argv[0] if argv else None, "tian.dat")
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("file", nargs="?", help="Tian-probe wrdata file "
+                                                "(default $SIGNOFF_DIR/tian.dat)")
+    args = parser.parse_args(argv)
+    path = wrdata.data_path(args.file, "tian.dat")
     params = fit(*loop_gain(path))
     check(params)
     return figures(params)

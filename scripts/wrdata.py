@@ -1,30 +1,4 @@
-"""Reader for ngspice `wrdata` files, and the command-line frame of the measurement scripts.
-
-Usage (from a measurement script):
-
-    import wrdata
-    table = wrdata.read(path, min_points=20)          # WrDataError on any defect
-    t = table.scale                                    # first column (time or frequency)
-    vout = table.real("v(out)")                        # one column
-    t1 = table.complex("tian_vx1")                     # two columns (re, im)
-
-The file is what ngspice writes with `set wr_singlescale` and `set wr_vecnames` (add
-`set numdgt=12` so that close time steps stay distinct): one header line of vector names, then
-one line a point; the first column is the scale, a real vector takes one column and a complex
-vector two (re, im), both under its name.
-
-read() refuses, with WrDataError: a missing or unreadable file, an empty file, a header without
-vectors, a line with the wrong number of fields, a field that is not a number, NaN or infinity, a
-blank line between data lines (two sweeps in one file), a scale that decreases (or repeats, unless
-allow_equal_scale), and fewer than min_points points. Selecting a vector that is not in the header,
-a name that stands in non-adjacent columns or in more than two, a complex vector as real or a real
-one as complex, also raises WrDataError. Names are matched without regard to case (ngspice writes
-them in lower case).
-
-main() is the frame every script uses: it runs the script's measure function, and prints its
-figure lines only when the whole measurement succeeded; any error goes to stderr with exit code 1,
-and no figure is printed.
-"""
+"""Reader for ngspice wrdata files, and the frame that prints a measurement's figures."""
 
 import math
 import os
@@ -84,7 +58,9 @@ class Table:
 
 
 def read(path, min_points=3, allow_equal_scale=False):
-    """Read a wrdata file written with wr_singlescale and wr_vecnames; see the module's text."""
+    """A wrdata file written with wr_singlescale and wr_vecnames (numdgt=12 keeps close time
+    steps apart): a header of vector names, then a line a point, the scale first and a complex
+    vector in two columns under its name. Any defect raises WrDataError."""
     try:
         with open(path, "r", encoding="ascii", errors="strict") as handle:
             text = handle.read()

@@ -1,8 +1,11 @@
 """Tests of scripts/datasheet_table.py: its reading of values.csv and its min, typical and max."""
 
+import datetime
 import hashlib
 import json
 import os
+import shutil
+import subprocess
 import sys
 import tempfile
 import unittest
@@ -196,10 +199,6 @@ class CommandTest(unittest.TestCase):
         self.assertIn("loop_temp.run", err)
 
 
-if __name__ == "__main__":
-    unittest.main()
-
-
 class IntoDatasheet(unittest.TestCase):
     def test_replaces_between_markers(self):
         text = f"# sheet\n\nbefore\n{datasheet_table.BEGIN}\nold\n{datasheet_table.END}\nafter\n"
@@ -217,3 +216,54 @@ class IntoDatasheet(unittest.TestCase):
         text = f"{datasheet_table.END}\n{datasheet_table.BEGIN}\n"
         with self.assertRaises(datasheet_table.TableError):
             datasheet_table.into_datasheet(text, "# t\n")
+
+
+class FixtureTest(unittest.TestCase):
+    """Every table on the runs of tests/cases/datasheet, against the text they gave before the
+    tables became one function each."""
+
+    FIXTURE = os.path.join(ROOT, "tests", "cases", "datasheet")
+    LIMITS = "tests/cases/datasheet/limits.toml"
+    STAMP = datetime.datetime(2026, 12, 25, 14, 34, tzinfo=datetime.timezone.utc).timestamp()
+
+    def setUp(self):
+        self.tmp = tempfile.TemporaryDirectory()
+        self.addCleanup(self.tmp.cleanup)
+        self.folder = os.path.join(self.tmp.name, "runs")
+        shutil.copytree(self.FIXTURE, self.folder)
+        with open(os.path.join(ROOT, self.LIMITS), "rb") as handle:
+            inputs = {self.LIMITS: hashlib.sha256(handle.read()).hexdigest()}
+        items = [{"name": "own_lost", "text": "no value: the run at tt failed"}]
+        reports = {"full": {"verdict": "OPEN", "inputs": inputs,
+                            "checks": {"spec": {"items": items}}},
+                   "core": {"verdict": "PASS", "inputs": inputs,
+                            "figures": {"flaramp.area_um2": 5946.4}}}
+        os.makedirs(os.path.join(self.folder, "core"), exist_ok=True)
+        for name, report in reports.items():
+            path = os.path.join(self.folder, name, "report.json")
+            with open(path, "w") as handle:
+                json.dump(report, handle)
+            os.utime(path, (self.STAMP, self.STAMP))
+        os.utime(os.path.join(self.folder, "long", "results.md"), (self.STAMP, self.STAMP))
+
+    def test_same_text(self):
+        folder = self.folder
+        out = os.path.join(folder, "datasheet.md")
+        code, _, err = run_script("datasheet_table",
+                                  "--config", "tests/cases/datasheet/config.toml",
+                                  "--full", os.path.join(folder, "full"),
+                                  "--core", os.path.join(folder, "core"),
+                                  "--datasheet", os.path.join(folder, "ds"),
+                                  "--model-long", os.path.join(folder, "long"),
+                                  "--runs-script", os.path.join(folder, "runs.sh"), "--out", out)
+        self.assertEqual(code, 0, err)
+        head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT,
+                              capture_output=True, text=True, check=True).stdout.strip()
+        with open(os.path.join(self.FIXTURE, "expected.md"), encoding="utf-8") as handle:
+            expected = handle.read().replace("HEAD_COMMIT", head)
+        with open(out, encoding="utf-8") as handle:
+            self.assertEqual(handle.read(), expected)
+
+
+if __name__ == "__main__":
+    unittest.main()

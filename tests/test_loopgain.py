@@ -27,7 +27,7 @@ import loopgain  # noqa: E402
 
 CASES = os.path.join(ROOT, "tests", "cases")
 
-# The lines that loopgain.py's docstring tells a deck to contain, kept verbatim in the decks.
+# The probe's lines as the project's loop bench holds them, kept verbatim in the test decks.
 PROBE_LINES = [
     "VTIAN out inn DC 0 AC 1",
     "ITIAN 0 out DC 0 AC 0",
@@ -227,10 +227,11 @@ class NgspiceDecksTest(unittest.TestCase):
         self.assertAlmostEqual(got["gm_db"], 20 * math.log10(c_sum / (2 * p["cf"])), delta=0.05)
         self.assertIn("level at the top", self.out["tian_line.sp"][0])
 
-    def test_decks_hold_the_documented_probe(self):
-        doc_lines = [line.strip() for line in loopgain.__doc__.splitlines()]
+    def test_decks_hold_the_loop_benchs_probe(self):
+        with open(os.path.join(ROOT, "benches", "loop.sp"), encoding="ascii") as handle:
+            bench_lines = [line.strip() for line in handle]
         for line in PROBE_LINES:
-            self.assertIn(line, doc_lines, "docstring lacks a probe line")
+            self.assertIn(line, bench_lines, "the loop bench lacks a probe line")
         for deck in ("tian_loaded.sp", "tian_2pole.sp", "tian_3pole.sp", "tian_line.sp"):
             with open(os.path.join(CASES, deck), encoding="ascii") as handle:
                 deck_lines = [line.strip() for line in handle]

@@ -1,0 +1,1 @@
+* another extracted core

@@ -1,0 +1,2 @@
+#!/usr/bin/env bash
+BENCHES="loop settle ramp"

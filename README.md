@@ -299,14 +299,73 @@ tests/      the project's tests, cases/ (own inputs), faults/ (planted-bug patch
 doc/        datasheet.md, design_review.rst, failures.md, crossings.md, plots/ (generated)
 ```
 
-The benches: every deck uses {vdd} and the parameters its rows set, declares {rline} = 0,
-senses INN and OUTC at the OUT pin, drives the input through 1 kohm with 10 ns edges, ties EN
-to VDD (but `powerdown`, which drives it through 1 kohm with 10 ns edges), and takes its
-operating point from a transient power-up. A failed measure voids the run (no
-figure), never leaves an old value. The loop benches break the loop with Tian's
-double-injection probe; `local` puts the probe between OUT and OUTC, Cb's return, where the
-multiplier's local loop passes. With {rline} > 0 the loop benches spread {cload} along the
-ramp line's RC ladder. Every bench but `gm2dc` (which wires the blocks apart) instantiates
-the top cell and probes nets only, never devices, so it can run on an extracted netlist;
-`bias` reads its currents, `supply` the output stage's and `lightstep` GmT from sense copies of
-the devices outside the IP.
+## Benches
+
+Every deck uses {vdd} and the parameters its rows set, declares {rline} = 0, senses INN and OUTC
+at the OUT pin, drives the input through 1 kohm with 10 ns edges and ties EN to VDD (but
+`powerdown`, which drives EN through 1 kohm with 10 ns edges). Each takes its operating point
+from a transient power-up, and the AC benches (`loop`, `local`, `psrr`, `noise`) take theirs from
+ngspice's transient operating point, which must land on the end of a power-up that ended still.
+A failed measure voids the run (no figure) and never leaves an old value. With {rline} > 0 the
+loop benches spread {cload} along the ramp line's RC ladder (benches/line.inc). Every bench but
+`gm2dc`, which wires the blocks apart, instantiates the top cell and probes nets only, never
+devices, so it runs on the extracted netlist too. `bias` reads its currents, `supply` the output
+stage's and `lightstep` GmT from sense copies of the devices outside the IP.
+
+The loop benches break the loop with Tian's double-injection probe (M. Tian, V. Visvanathan,
+J. Hantgan and K. Kundert, "Striving for small-signal stability", IEEE Circuits and Devices
+Magazine, 2001), a voltage run and a current run combined into the return ratio T, which is
+positive at low frequency for a negative-feedback loop. `loop` places the probe between OUT and
+INN, and `local` between OUT and OUTC (Cb's return), the one point that the multiplier's local
+loop passes. The sweeps reach 10 GHz, where only capacitive feedthrough across the break is left,
+and the gain margin counts a bound on what lies above the sweep. scripts/loopgain.py checks that
+the probe is in place before it combines the runs.
+
+| bench | figures | what each means |
+|---|---|---|
+| supply | idd_ua | VDD current averaged over the last 2 us of a 25 us power-up |
+| | iq_ua | the output stage's quiescent current (MP's, equal to ML's with no load) |
+| bias | i0_ua | the core current I0 (MP4's), at the run's last point, 100 us after VDD's ramp |
+| | leftover_pct | what NG takes beyond the core's mirror MP3 in % of I0, which is the start-up injector's current wherever its gate is wired |
+| | inject_pct | MS3's drain current alone, in % of I0, exact only for MS3 wired as in the schematic |
+| | ibias_ua | fa_bias's own supply current, its seven PMOS on VDD |
+| | nb_v, nc_v, pb_v, pc_v, fl_v, fr_v | the four bias voltages, and the first stage's sink drains FL and FR that NC sets |
+| loop, map | a0_db | \|T\| at the sweep's lowest frequency (0.1 Hz), not extrapolated to DC |
+| | ugf_mhz | the first downward crossing of \|T\| = 1 |
+| | pm_deg | 180 degrees plus T's phase, the worst over every crossing of \|T\| = 1 |
+| | gm_db | the attenuation at the worst -180 degree crossing with \|T\| < 1, or the bound above the sweep where that is lower |
+| local | ll_peak_db, ll_ugf_mhz, ll_pm_deg, ll_gm_db | the local loop's peak \|T\|, last downward crossing of \|T\| = 1, and margins as in `loop` (ll_pm_deg is 180 when \|T\| stays below 1) |
+| settle | t_settle_us | from the input's 50% crossing to the last time OUT lies outside its final value +- 1% of the step |
+| | direction | 1 for a rising step, -1 for a falling one |
+| step | overshoot_pct | OUT's largest excursion beyond its final value after the 10 mV step, in % of the input's step |
+| ramp | inl_mv | the largest deviation of OUT from its least-squares line in time while the input lies between 0.2 and 0.45 V |
+| | gain_err_pct | OUT's fitted slope over the input's, less 1 |
+| | lag_mv | the mean of OUT less the input over that window |
+| startup | t_ready_us | from VDD at 90% to OUT within 1% of 0.3 V for the rest of the run, 0 when OUT is ready earlier |
+| offset | vos_mv | OUT less INP averaged over the last 2 us of a 20 us power-up, one mismatch sample |
+| gm2dc | diml_dv1_us | dI(ML)/dV1 where ML's current equals MP's, positive for one inversion between V1 and ML |
+| | v1_bal_v | V1 at that balance |
+| powerdown | idd_off_na | VDD current with EN low, over the 10 us before EN rises (runs with EN low for over 30 us) |
+| | out_off_mv | OUT's distance from VSS 20 us after EN falls |
+| | t_ready_us | from EN at 90% of VDD to OUT within 1% of 0.3 V |
+| lightstep | out_pp_uv | OUT's peak-to-peak movement over the run's last 5 us, which end 15 us after a 300 mV step |
+| | gmt_q_us, gmt_peak | the output stage's GmT = gm(MP) + gm(ML) just before the step, and its peak after it over that value |
+| | gm_rule_db | 20 log10 of gmt_peak plus 6 dB, the local loop's gain margin that the architecture's section 6 asks for |
+| noise | en_10_nv, en_1k_nv, en_100k_nv | noise density at OUT at 10 Hz, 1 kHz and 100 kHz, estimates from .noise |
+| | vn_rms_uv, vn_1k_1m_uv | the same integrated from 1 Hz to 10 MHz and from 1 kHz to 1 MHz |
+| | share_GROUP_pct, en_1k_GROUP_nv | each device group's part of the noise power from 1 kHz to 1 MHz, and its density at 1 kHz |
+| psrr | psrr_1k_db, psrr_100k_db, psrr_1meg_db | 20 log10 \|v(VDD)/v(OUT)\| with the AC source on VDD and the input held |
+| slew | sr_rise_v_per_us, sr_fall_v_per_us | OUT's mean slope between 20% and 80% of the 0.15 to 0.5 V steps |
+| | sr_rise_peak_v_per_us, sr_fall_peak_v_per_us | the steepest slope over any 100 ns of those steps |
+| | vout_max_v, vout_min_v | OUT with the input overdriven to VDD and to 0 V, what the output stage reaches |
+| polezero | eq_gbw_mhz, eq_fz_mhz, eq_fu_mhz, eq_fp3_mhz, eq_zeta | the compensation's equations on the schematic's operating point |
+| | ng_*, *_ratio | the same values fitted to ngspice's loop gain (scripts/tfit.py), and equation over fit |
+| | gm1_us, gmb_us, rb_kohm, cb_pf, cm_pf, cp1_pf, cx_pf, cy_pf, gmt_us | the small-signal values behind the equations |
+| model | settle_error_pct | the model's 1% settling time against the transistors' on the settle step, in % |
+| | model_settle_us, tran_settle_us | those two settling times |
+| modelfit | model_pm_deg, model_ugf_mhz | the fitted form's own margins in unity feedback |
+| | model_fu_over_gbw | the local loop's crossing over GBW in the fit |
+
+The plots place each step and window from the run's own deck (scripts/deck_times.py reads the
+source's PWL, the .param lines and the tran line), and fail when the record's input does not step
+where the deck says.

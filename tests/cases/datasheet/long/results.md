@@ -1,0 +1,5 @@
+# Long runs of the model
+
+| run | INL |
+|---|---|
+| frame | 0.05 mV |
