@@ -10,10 +10,44 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from test_noise_shares import write_raw  # noqa: E402
 from test_wrdata import figures, run_script, write_wrdata  # noqa: E402
 
+import noise  # noqa: E402
+
+CDS_DELAY = 10e-6
+LSB_X1 = 0.27 / 1024
+
 
 def log_grid(lo, hi, per_decade):
     count = round(math.log10(hi / lo) * per_decade)
     return [lo * 10 ** (k / per_decade) for k in range(count + 1)]
+
+
+def cosine_integral(x):
+    """Ci(x) by its series for small x and its asymptotic expansion for large x."""
+    if x < 1:
+        total, term, k = 0.5772156649015329 + math.log(x), 1.0, 1
+        while True:
+            term *= -x * x / ((2 * k - 1) * (2 * k))
+            if abs(term) < 1e-18:
+                return total
+            total += term / (2 * k)
+            k += 1
+    if x > 100:
+        f = 1 - 2 / x ** 2 + 24 / x ** 4 - 720 / x ** 6
+        g = 1 - 6 / x ** 2 + 120 / x ** 4 - 5040 / x ** 6
+        return f * math.sin(x) / x - g * math.cos(x) / x ** 2
+    raise ValueError(f"Ci({x}) is not needed here")
+
+
+def white_after_cds(power, lo, hi, delay):
+    """Integral of a flat power density times 4 sin^2(pi f delay) from lo to hi."""
+    return 2 * power * (hi - lo) - power * (math.sin(2 * math.pi * hi * delay)
+                                            - math.sin(2 * math.pi * lo * delay)) / (math.pi * delay)
+
+
+def flicker_after_cds(k, lo, hi, delay):
+    """Integral of k/f times 4 sin^2(pi f delay) from lo to hi."""
+    return 2 * k * (math.log(hi / lo) - cosine_integral(2 * math.pi * hi * delay)
+                    + cosine_integral(2 * math.pi * lo * delay))
 
 
 class Base(unittest.TestCase):
@@ -103,6 +137,63 @@ class NoiseTest(Base):
         with open(self.path, "w") as handle:
             handle.write("\n".join(lines) + "\n")
         self.run_fails("noise")
+
+
+class CdsTest(Base):
+    write = NoiseTest.write
+
+    def test_white(self):
+        self.write(lambda f: 100e-9)
+        got = self.run_ok("noise")
+        expected = math.sqrt(white_after_cds(1e-14, 1.0, 1e7, CDS_DELAY)) * 1e6
+        self.assertAlmostEqual(got["cds_uv"] / expected, 1.0, delta=1e-5)
+        self.assertAlmostEqual(got["cds_lsb_x1"], got["cds_uv"] * 1e-6 / LSB_X1, delta=1e-5)
+        self.assertAlmostEqual(got["cds_lsb_x4"], 4 * got["cds_lsb_x1"], delta=1e-5)
+        # white noise counts twice in power after CDS
+        self.assertAlmostEqual(got["cds_uv"] / got["vn_rms_uv"], math.sqrt(2), delta=1e-4)
+
+    def test_flicker(self):
+        self.write(lambda f: 1e-6 / math.sqrt(f))
+        got = self.run_ok("noise")
+        expected = math.sqrt(flicker_after_cds(1e-12, 1.0, 1e7, CDS_DELAY)) * 1e6
+        self.assertAlmostEqual(got["cds_uv"] / expected, 1.0, delta=1e-4)
+        # twice or half the delay moves the figure by far more than the tolerance
+        for delay in (5e-6, 20e-6):
+            other = math.sqrt(flicker_after_cds(1e-12, 1.0, 1e7, delay)) * 1e6
+            self.assertGreater(abs(other / expected - 1), 0.03)
+
+    def test_delay_is_honoured(self):
+        freq = log_grid(1.0, 1e7, 20)
+        power = [1e-12 / f for f in freq]
+        for delay in (5e-6, 10e-6, 20e-6):
+            got = noise.cds_power(freq, power, delay, 1.0, 1e7)
+            self.assertAlmostEqual(got / flicker_after_cds(1e-12, 1.0, 1e7, delay), 1.0,
+                                   delta=1e-4)
+
+    def test_flicker_and_white(self):
+        self.write(lambda f: math.sqrt(1e-12 / f + 1e-16))
+        got = self.run_ok("noise")
+        expected = math.sqrt(flicker_after_cds(1e-12, 1.0, 1e7, CDS_DELAY)
+                             + white_after_cds(1e-16, 1.0, 1e7, CDS_DELAY)) * 1e6
+        self.assertAlmostEqual(got["cds_uv"] / expected, 1.0, delta=1e-3)
+
+    def test_spectrum_short_of_10mhz_fails(self):
+        self.write(lambda f: 100e-9, freq=log_grid(1.0, 1e6, 20))
+        code, out, err = run_script("noise", self.path, "--hi", "1e6")
+        self.assertEqual((code, out), (1, ""))
+        self.assertIn("not inside the sweep", err)
+
+    def test_garbled_spectrum_fails(self):
+        self.write(lambda f: 100e-9)
+        with open(self.path) as handle:
+            lines = handle.read().splitlines()
+        lines[40] = lines[40].replace("e-07", "e-0?", 1)
+        with open(self.path, "w") as handle:
+            handle.write("\n".join(lines) + "\n")
+        self.run_fails("noise")
+
+    def test_missing_spectrum_fails(self):
+        self.run_fails("noise", path=os.path.join(self.tmp.name, "noise.dat"))
 
 
 class PsrrTest(Base):

@@ -8,6 +8,10 @@ each with generator vectors under it, and the rppd check resistor, silent at OUT
 12.63 %. The other cases change one thing each: ML's power split with a power-down switch or
 with a device that fits no group, MI1 at half its power under an unchanged total, Rb present
 but silent, MI1's first value garbled, and device names as the extracted core has them.
+
+RbTest and CopyTest type out their own runs: Rb white beside MI1 with the deck's operating-point
+file and a one-pole closed loop, and fa_bias heard through six groups of copies whose complex
+amplitudes are known, with the deck's fourteen split runs.
 """
 
 import math
@@ -19,6 +23,9 @@ import unittest
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from test_wrdata import ROOT, figures, run_script, write_wrdata  # noqa: E402
+
+import noise  # noqa: E402
+import noise_shares  # noqa: E402
 
 CASES = os.path.join(ROOT, "tests", "cases")
 DAT = os.path.join(CASES, "noise_two_groups.dat")
@@ -38,6 +45,19 @@ def write_raw(path, freq, vectors):
         lines.append(f" {point}\t{f:.15e}")
         lines += [f"\t{values[point]:.15e}" for _, values in vectors]
         lines.append("")
+    with open(path, "w", encoding="ascii") as handle:
+        handle.write("\n".join(lines) + "\n")
+
+
+def write_op(path, values):
+    """Write the deck's one-point operating-point file (ascii raw, no scale)."""
+    lines = ["Title: Anonymous", "Date: none", "Plotname: unknown", "Flags: real",
+             f"No. Variables: {len(values)}", "No. Points: 1", "Variables:"]
+    lines += [f"\t{k}\t{name}\tnotype" for k, name in enumerate(values)]
+    lines.append("Values:")
+    for k, value in enumerate(values.values()):
+        lines.append((" 0\t" if k == 0 else "\t") + f"{value:.15e}")
+    lines.append("")
     with open(path, "w", encoding="ascii") as handle:
         handle.write("\n".join(lines) + "\n")
 
@@ -190,6 +210,214 @@ class SharesTest(unittest.TestCase):
         self.assertIn("share_input_pair_pct", figures(out))
 
 
+class GroupTest(unittest.TestCase):
+    def test_new_bias_devices_fall_in_fa_bias(self):
+        for name in ("xdut.xbias.xmn2", "xdut.xbias.xrf1", "xdut.xbias.xcf1",
+                     "xdut.xbias.xfilter.xmbyp"):
+            self.assertEqual(noise.group_of(name), "fa_bias", name)
+
+    def test_compensation_passives(self):
+        for name, group in (("xdut.xgm1.xcb4", "mim_resistance"), ("xdut.xgm1.xcp1b", "mim_resistance"),
+                            ("xdut.xgm2.xcv2d", "mim_resistance"), ("xdut.xgm1.xrcp", "cp1_resistor"),
+                            ("xdut.xgm1.xrb", "rb")):
+            self.assertEqual(noise.group_of(name), group, name)
+
+    def test_power_down_switches_stay_apart(self):
+        for name in ("xdut.xbias.xmenpb", "xdut.xbias.xfilter.xmenf", "xdut.xout.xmenout"):
+            self.assertEqual(noise.group_of(name), "power_down", name)
+
+
+BAND_GRID = [10 ** (3 + k / 10) for k in range(31)]     # 1 kHz to 1 MHz, ten points a decade
+WIDE_GRID = [10 ** (k / 20) for k in range(141)]        # 1 Hz to 10 MHz, twenty a decade
+RB_WHITE = 1e-15
+OP = {"temp_c": 27.0, "rb_ohm": 61e3, "rchk_ohm": 1.5e5, "rchk_vi_ohm": 1.5e5,
+      "gm_m7": 2.2e-4, "gm_m8": 2.4e-4, "gm_mi1": 1.4e-4, "gm_mi2": 1.6e-4}
+POLE = 3e5
+
+
+class RbTest(unittest.TestCase):
+    """Rb's figure from .noise beside 4kT*Rb*(Gmb/Gm1)^2 through a one-pole closed loop."""
+
+    def setUp(self):
+        self.tmp = tempfile.TemporaryDirectory()
+        self.addCleanup(self.tmp.cleanup)
+        self.dat = os.path.join(self.tmp.name, "noise.dat")
+        out = [math.sqrt(1e-9 / f + RB_WHITE) for f in WIDE_GRID]
+        gain = [1 / math.sqrt(1 + (f / POLE) ** 2) for f in WIDE_GRID]
+        write_wrdata(self.dat, "frequency", WIDE_GRID,
+                     [("onoise_spectrum", out),
+                      ("inoise_spectrum", [d / g for d, g in zip(out, gain)])])
+        total = [math.sqrt(1e-9 / f + RB_WHITE) for f in BAND_GRID]
+        write_raw(os.path.join(self.tmp.name, "noise_devices.raw"), BAND_GRID,
+                  device("xdut.xgm1.xmi1", "nsg13_lv_pmos", [math.sqrt(1e-9 / f) for f in BAND_GRID])
+                  + device("xdut.xgm1.xrb", "nr1", [math.sqrt(RB_WHITE)] * len(BAND_GRID))
+                  + [("onoise_spectrum", total)])
+
+    def run_op(self, **changes):
+        op = dict(OP, **changes)
+        for name in [key for key, value in op.items() if value is None]:
+            del op[name]
+        write_op(os.path.join(self.tmp.name, "noise_op.raw"), op)
+        return run_script("noise", self.dat)
+
+    def test_rb_beside_its_formula(self):
+        code, out, err = self.run_op()
+        self.assertEqual(code, 0, err)
+        got = figures(out)
+        self.assertAlmostEqual(got["rb_uv"], math.sqrt(RB_WHITE * (1e6 - 1e3)) * 1e6,
+                               delta=1e-3)
+        gmb, gm1 = 2.3e-4, 1.5e-4
+        density = 4 * 1.380649e-23 * 300.15 * 61e3 * (gmb / gm1) ** 2
+        band = POLE * (math.atan(1e6 / POLE) - math.atan(1e3 / POLE))
+        expected = math.sqrt(density * band) * 1e6
+        self.assertAlmostEqual(got["rb_formula_uv"] / expected, 1.0, delta=1e-3)
+        self.assertAlmostEqual(got["en_rb_in_nv"], math.sqrt(density) * 1e9, delta=1e-3)
+        self.assertAlmostEqual(got["gmb_us"], 230.0, delta=1e-6)
+        self.assertAlmostEqual(got["gm1_us"], 150.0, delta=1e-6)
+        self.assertAlmostEqual(got["rb_kohm"], 61.0, delta=1e-6)
+
+    def test_colder_run_gives_less(self):
+        code, out, err = self.run_op(temp_c=-20.0)
+        self.assertEqual(code, 0, err)
+        density = 4 * 1.380649e-23 * 253.15 * 61e3 * (2.3 / 1.5) ** 2
+        self.assertAlmostEqual(figures(out)["en_rb_in_nv"], math.sqrt(density) * 1e9, delta=1e-3)
+
+    def test_missing_op_file_fails(self):
+        code, out, err = run_script("noise", self.dat)
+        self.assertEqual((code, out), (1, ""))
+        self.assertIn("noise_op.raw: no such file", err)
+
+    def test_missing_figure_fails(self):
+        code, out, err = self.run_op(gm_m8=None)
+        self.assertEqual((code, out), (1, ""))
+        self.assertIn("no gm_m8", err)
+
+    def test_zero_gm_fails(self):
+        code, out, err = self.run_op(gm_mi2=0.0)
+        self.assertEqual((code, out), (1, ""))
+        self.assertIn("not positive", err)
+
+    def test_untrusted_r_dc_fails(self):
+        code, out, err = self.run_op(rchk_ohm=1.6e5)
+        self.assertEqual((code, out), (1, ""))
+        self.assertIn("r_dc", err)
+
+    def test_garbled_op_file_fails(self):
+        self.run_op()
+        path = os.path.join(self.tmp.name, "noise_op.raw")
+        with open(path) as handle:
+            text = handle.read()
+        with open(path, "w") as handle:
+            handle.write(text.replace("6.100000000000000e+04", "6.1000O0000000000e+04"))
+        code, out, err = run_script("noise", self.dat)
+        self.assertEqual((code, out), (1, ""))
+        self.assertIn("not a number", err)
+
+
+# Amplitudes at OUT of fa_bias's noise through each group of copies, on a white shape
+AMPLITUDES = {"sinks": 1.0, "tail": -0.3, "classab": 0.2j, "bleeders": 0.4, "ncasc": 0.05,
+              "pcasc": complex(-0.1, 0.05)}
+BIAS_WHITE = 1e-16
+PAIR = 1e-9
+
+
+class CopyTest(unittest.TestCase):
+    """The copy split on runs made from known amplitudes: coherent parts Re(a conj(A))."""
+
+    def setUp(self):
+        self.tmp = tempfile.TemporaryDirectory()
+        self.addCleanup(self.tmp.cleanup)
+        self.whole = sum(AMPLITUDES.values())
+        self.dat = os.path.join(self.tmp.name, "noise.dat")
+        out = [math.sqrt(PAIR / f + abs(self.whole) ** 2 * BIAS_WHITE) for f in WIDE_GRID]
+        write_wrdata(self.dat, "frequency", WIDE_GRID,
+                     [("onoise_spectrum", out), ("inoise_spectrum", out)])
+        self.write("noise_devices.raw", abs(self.whole) ** 2)
+        self.write("copies_alone_nothing.raw", 0.0)
+        self.write("copies_deaf_nothing.raw", abs(self.whole) ** 2)
+        for key, a in AMPLITUDES.items():
+            self.write(f"copies_alone_{key}.raw", abs(a) ** 2)
+            self.write(f"copies_deaf_{key}.raw", abs(self.whole - a) ** 2)
+
+    def write(self, name, gain, grid=BAND_GRID):
+        """A device run: MI1's flicker and fa_bias's MN2 at gain times the white shape."""
+        bias = [math.sqrt(gain * BIAS_WHITE)] * len(grid)
+        total = [math.sqrt(PAIR / f + gain * BIAS_WHITE) for f in grid]
+        write_raw(os.path.join(self.tmp.name, name), grid,
+                  device("xdut.xgm1.xmi1", "nsg13_lv_pmos", [math.sqrt(PAIR / f) for f in grid])
+                  + device("xdut.xbias.xmn2", "nsg13_lv_nmos", bias)
+                  + [("onoise_spectrum", total)])
+
+    def output_power(self):
+        return PAIR * math.log(1e3) + abs(self.whole) ** 2 * BIAS_WHITE * (1e6 - 1e3)
+
+    def run_ok(self):
+        code, out, err = run_script("noise", self.dat)
+        self.assertEqual(code, 0, err)
+        return figures(out)
+
+    def run_fails(self, says):
+        code, out, err = run_script("noise", self.dat)
+        self.assertEqual((code, out), (1, ""))
+        self.assertIn(says, err)
+
+    def test_coherent_parts_and_alone(self):
+        got = self.run_ok()
+        scale = 100 * BIAS_WHITE * (1e6 - 1e3) / self.output_power()
+        for key, a in AMPLITUDES.items():
+            coherent = (a * self.whole.conjugate()).real * scale
+            self.assertAlmostEqual(got[f"copy_{key}_pct"], coherent, delta=1e-4, msg=key)
+            self.assertAlmostEqual(got[f"copy_{key}_alone_pct"], abs(a) ** 2 * scale,
+                                   delta=1e-4, msg=key)
+        self.assertLess(got["copy_tail_pct"], 0)
+        self.assertAlmostEqual(got["copy_fa_bias_pct"], abs(self.whole) ** 2 * scale, delta=1e-4)
+        self.assertAlmostEqual(got["copy_sum_pct"], got["copy_fa_bias_pct"], delta=1e-4)
+        self.assertAlmostEqual(got["copy_check_pct"], 0.0, delta=1e-4)
+        self.assertEqual(got["copy_residual_pct"], 0.0)
+        self.assertAlmostEqual(got["copy_fa_bias_pct"], got["share_fa_bias_pct"], delta=1e-2)
+
+    def test_small_residual_is_printed(self):
+        self.write("copies_alone_nothing.raw", 0.005 * abs(self.whole) ** 2)
+        self.assertAlmostEqual(self.run_ok()["copy_residual_pct"], 0.5, delta=1e-4)
+
+    def test_copy_left_out_of_the_split_fails(self):
+        self.write("copies_alone_nothing.raw", 0.05 * abs(self.whole) ** 2)
+        self.run_fails("missing from the deck's split")
+
+    def test_runs_that_do_not_add_up_fail(self):
+        # 4 % of fa_bias's power more in one run
+        self.write("copies_deaf_bleeders.raw", 1.2 * abs(self.whole - 0.4) ** 2)
+        self.run_fails("coherent parts sum")
+
+    def test_swapped_modes_fail(self):
+        a = AMPLITUDES["tail"]
+        self.write("copies_alone_tail.raw", abs(self.whole - a) ** 2)
+        self.write("copies_deaf_tail.raw", abs(a) ** 2)
+        self.run_fails("coherent parts sum")
+
+    def test_every_copy_hearing_must_be_the_device_run(self):
+        self.write("copies_deaf_nothing.raw", 1.1 * abs(self.whole) ** 2)
+        self.run_fails("copies_deaf_nothing.raw")
+
+    def test_missing_run_fails(self):
+        os.remove(os.path.join(self.tmp.name, "copies_deaf_pcasc.raw"))
+        self.run_fails("copies_deaf_pcasc.raw: no such file")
+
+    def test_other_frequencies_fail(self):
+        self.write("copies_alone_sinks.raw", 1.0, grid=[10 ** (3 + k / 5) for k in range(16)])
+        self.run_fails("not the device run's")
+
+    def test_garbled_run_fails(self):
+        path = os.path.join(self.tmp.name, "copies_alone_bleeders.raw")
+        with open(path) as handle:
+            lines = handle.read().split("\n")
+        first = lines.index("Values:") + 2
+        lines[first] = "\tnan"
+        with open(path, "w") as handle:
+            handle.write("\n".join(lines))
+        self.run_fails("copies_alone_bleeders.raw")
+
+
 class TableTest(unittest.TestCase):
     def setUp(self):
         self.tmp = tempfile.TemporaryDirectory()
@@ -232,6 +460,62 @@ class TableTest(unittest.TestCase):
         code, out, err = run_script("noise_shares", self.tmp.name)
         self.assertEqual((code, out), (1, ""))
         self.assertIn("neither a note nor a figure", err)
+
+    def split_corners(self):
+        """tt from the case, ss_cold the same with the sinks' parts and Rb's formula changed."""
+        with open(os.path.join(CASES, "noise_post_split_tt.log")) as handle:
+            split = handle.read()
+        self.put("tt", split)
+        self.put("ss_cold", split.replace("copy_sinks_pct = 33.2218", "copy_sinks_pct = 37.5")
+                 .replace("rb_formula_uv = 41.2368", "rb_formula_uv = 36.8"))
+
+    def test_copy_table(self):
+        self.split_corners()
+        code, out, err = run_script("noise_shares", self.tmp.name, "--corners", "tt,ss_cold",
+                                    "--table", "copies")
+        self.assertEqual(code, 0, err)
+        self.assertIn("| sinks MSL, MSR | NB | 29.2 | 33.2 | 29.2 | 37.5 |", out)
+        self.assertIn("| tail MT | PB | 3.33 | -4.98 | 3.33 | -4.98 |", out)
+        self.assertIn("| sum against fa_bias, % of fa_bias's | |  | -0.946 |  | -0.946 |", out)
+        self.assertIn("| every copy deaf, % of fa_bias's | | < 0.01 |  | < 0.01 |  |", out)
+        self.assertIn("add as amplitudes", out)
+
+    def test_rb_and_cds_tables(self):
+        self.split_corners()
+        lines = noise_shares.rb_table(self.tmp.name, ["tt", "ss_cold"])
+        self.assertIn("| Rb at OUT, 1 kHz to 1 MHz, .noise | 39 uV rms | 39 uV rms |", lines)
+        self.assertIn("| 4kT Rb (Gmb/Gm1)^2 through the closed loop, 1 kHz to 1 MHz "
+                      "| 41.2 uV rms | 36.8 uV rms |", lines)
+        lines = noise_shares.cds_table(self.tmp.name, ["ss_cold", "tt"])
+        self.assertIn("| after CDS, 1 Hz to 10 MHz | 133 uV rms | 133 uV rms |", lines)
+        self.assertIn("| after CDS, in LSB at x1 (263.7 uV) | 0.506 LSB rms | 0.506 LSB rms |",
+                      lines)
+        self.assertIn("| after CDS, in LSB at x4 (65.9 uV) | 2.02 LSB rms | 2.02 LSB rms |",
+                      lines)
+
+    def test_cds_table_on_the_extracted_core(self):
+        with open(os.path.join(CASES, "noise_post_extracted.log")) as handle:
+            self.put("tt", handle.read())
+        lines = noise_shares.cds_table(self.tmp.name, ["tt"])
+        self.assertIn("| after CDS, 1 Hz to 10 MHz | 130 uV rms |", lines)
+        for table in (noise_shares.copy_table, noise_shares.rb_table):
+            with self.assertRaisesRegex(noise_shares.TableError, "schematic only"):
+                table(self.tmp.name, ["tt"])
+
+    def test_old_run_without_the_new_figures_fails(self):
+        self.put("tt", self.post)
+        for table, name in ((noise_shares.copy_table, "copy_sinks_alone_pct"),
+                            (noise_shares.rb_table, "rb_uv"), (noise_shares.cds_table, "cds_uv")):
+            with self.assertRaisesRegex(noise_shares.TableError, name):
+                table(self.tmp.name, ["tt"])
+
+    def test_one_corner_missing_a_figure_fails(self):
+        self.split_corners()
+        self.put("ss_cold", self.post)
+        code, out, err = run_script("noise_shares", self.tmp.name, "--corners", "tt,ss_cold",
+                                    "--table", "rb")
+        self.assertEqual((code, out), (1, ""))
+        self.assertIn("ss_cold", err)
 
 
 if __name__ == "__main__":
