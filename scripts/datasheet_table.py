@@ -14,6 +14,7 @@ import tomllib
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import noise_shares  # noqa: E402
 import results_table  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -582,6 +583,41 @@ def noise_psrr_table(sources):
     return lines
 
 
+def noise_split_table(sources):
+    """The noise shares by device group, fa_bias split by the copies of its lines, Rb beside its
+    formula (schematic), and the noise after CDS (extracted layout)."""
+    lines = ["## Noise by source", ""]
+    parts = (("schematic_noise", "The device groups' shares of the output noise power from 1 kHz "
+              "to 1 MHz, schematic, each group's output density at 1 kHz beside it.",
+              noise_shares.share_table),
+             ("schematic_noise", "fa_bias's share split by the copies of its lines, schematic.",
+              noise_shares.copy_table),
+             ("schematic_noise", "Rb's noise at OUT beside 4kT*Rb*(Gmb/Gm1)^2 taken through the "
+              "closed loop, schematic.", noise_shares.rb_table),
+             ("noise_psrr", "The output noise after digital CDS, extracted layout.",
+              noise_shares.cds_table))
+    for name, words, table in parts:
+        if describe_datasheet_run(sources.datasheet, name, sources.full) is None:
+            lines += [words, "", f"Not run ({name}).", ""]
+            continue
+        bench = "noise"
+        corners = [c for c in CORNERS
+                   if (sources.datasheet / name / "spec" / bench / c / "post.log").exists()]
+        missing = [c for c in CORNERS if c not in corners]
+        if not corners:
+            lines += [words, "", f"No noise run at any corner in {name}.", ""]
+            continue
+        try:
+            lines += [words, ""] + table(sources.datasheet / name, corners) + [""]
+            if missing:
+                lines += [f"No noise run at {', '.join(missing)} in {name}.", ""]
+        except noise_shares.TableError as err:
+            raise TableError(f"{name}: {err}") from None
+    while lines[-1] == "":
+        lines.pop()
+    return lines
+
+
 def supply_table(sources):
     lines = ["## Supply current at every corner", "",
              "The whole IP's quiescent VDD current (row idd binds at tt alone) and the "
@@ -620,7 +656,8 @@ def area_table(sources):
 # The datasheet's tables in their order, each a function of the sources that returns its lines.
 # The runs table heads the document, so it lists the runs that these functions named.
 TABLES = (extracted_table, schematic_table, model_table, polezero_table, corner_sweep_table,
-          startup_table, ramp_table, noise_psrr_table, supply_table, area_table)
+          startup_table, ramp_table, noise_psrr_table, noise_split_table, supply_table,
+          area_table)
 
 
 def document(sources):

@@ -153,6 +153,33 @@ Unity-gain buffer at 0.3 V into 1 nF. The noise figures are estimates from .nois
 | dB PSRR at 1 MHz | extracted layout | 21.3 | no value | 20.3 |
 | dB PSRR at 1 MHz | schematic | not run | not run | not run |
 
+### Noise by source
+
+The device groups' shares of the output noise power from 1 kHz to 1 MHz, schematic, each group's output density at 1 kHz beside it.
+
+Not run (schematic_noise).
+
+fa_bias's share split by the copies of its lines, schematic.
+
+Not run (schematic_noise).
+
+Rb's noise at OUT beside 4kT*Rb*(Gmb/Gm1)^2 taken through the closed loop, schematic.
+
+Not run (schematic_noise).
+
+The output noise after digital CDS, extracted layout.
+
+| noise | tt | ss_cold |
+|---|---|---|
+| output noise, 1 kHz to 1 MHz | 88.7 uV rms | 85.3 uV rms |
+| after CDS, 1 Hz to 10 MHz | 130 uV rms | 130 uV rms |
+| after CDS, in LSB at x1 (263.7 uV) | 0.494 LSB rms | 0.494 LSB rms |
+| after CDS, in LSB at x4 (65.9 uV) | 1.98 LSB rms | 1.98 LSB rms |
+
+CDS subtracts two conversions 10 us apart, so the output density is weighted by 4 sin^2(pi f 10 us) before it is integrated; the ramp generator's LSB is 0.27 V over 1024 codes at x1.
+
+No noise run at ff_hot in noise_psrr.
+
 ### Supply current at every corner
 
 The whole IP's quiescent VDD current (row idd binds at tt alone) and the output stage's quiescent current, extracted core, 1 nF.
