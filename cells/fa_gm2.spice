@@ -13,11 +13,8 @@ XMB V2 A VDD VDD sg13_lv_pmos w=6u l=0.5u ng=6
 XMPF V2 PB VDD VDD sg13_lv_pmos w=6u l=2u ng=1
 * ML is 4 of these: V2's pole is gm(M12) over V2's capacitance, M12 at a quarter of ML's current
 XM12 V2 V2 VSS VSS sg13_lv_nmos w=12u l=2u ng=3
-* CV2, 4 pF, lowers V2's pole: above it ML's share of GmT falls, so the falling step's peak sink
-* doesn't carry the local loop into a limit cycle at 0.1 nF (ff_hot with worst-case passives, and
-* ss_cold with 1.32 V, on the drawn core)
-XCV2A V2 VSS cap_cmim w=17.9u l=37.2u
-XCV2B V2 VSS cap_cmim w=17.9u l=37.2u
-XCV2C V2 VSS cap_cmim w=17.9u l=37.2u
-XCV2D V2 VSS cap_cmim w=17.9u l=37.2u
+* CV2, 0.66 pF, lowers V2's pole: above it ML's share of GmT falls, so the local loop keeps about
+* 2 dB more gain margin at 0.1 nF, where OUT limit-cycled at ss_cold with 1.32 V on the drawn core
+XCV2A V2 VSS cap_cmim w=11.9u l=18.6u
+XCV2B V2 VSS cap_cmim w=11.9u l=18.6u
 .ends fa_gm2

@@ -183,34 +183,14 @@ proc resistor {name x y w l bars} {
         pitch [+ $w 0.48] width $w]
 }
 
-# One rppd bar of width w and length l from the kit's generator, upright, drawn from its
-# lower-left corner at x y, with a contact at each end (side bottom or top).
-proc upright_resistor {name x y w l} {
-    set left [absolute_x $x]
-    set bottom [absolute_y $y]
-    box 0um 0um 0um 0um
-    magic::gencell sg13g2::rppd $name w $w l $l nx 1 snake 0 bar 0 guard 0 vias 0
-    select cell $name
-    move to ${left}um ${bottom}um
-    lassign [box values] llx lly urx ury
-    set ::device($name) [dict create left $llx bottom $lly right $urx top $ury width $w]
-}
-
-proc upright_end {name side} {
-    set x [/ [+ [field $name left] [field $name right]] 2.0]
-    set y [expr {$side eq "bottom" ? [field $name bottom] + 0.15 : [field $name top] - 0.15}]
-    list [local_x $x] [local_y $y]
-}
-
 # MIM capacitor (cap_cmim, no guard ring) of w x l um from the kit's generator, lower-left
 # corner at x y. Its box is the metal 5 bottom plate, 0.6 um around the MIM; the top plate is
-# reached on TopMetal1, which covers the MIM less 0.2 um. The generator clips a side to 30 um
-# unless told otherwise; the kit's own limit is 5625 um2 a device (MIM.g).
+# reached on TopMetal1, which covers the MIM less 0.2 um.
 proc capacitor {name x y w l} {
     set left [absolute_x $x]
     set bottom [absolute_y $y]
     box ${left}um ${bottom}um ${left}um ${bottom}um
-    magic::gencell sg13g2::cap_cmim $name w $w l $l wmax 75 lmax 75
+    magic::gencell sg13g2::cap_cmim $name w $w l $l
     select cell $name
     lassign [box values] llx lly urx ury
     if {abs($urx - $llx - $w - 1.2) > 0.003 || abs($ury - $lly - $l - 1.2) > 0.003} {
@@ -342,16 +322,15 @@ proc row_gate {name end {high 3}} {
 # TRACKS
 
 # Metal 4 tracks shared by the sinks, fa_gm2's tail, the NMOS band and the PMOS band, as x
-# from the bands' left edge. VSS_LEFT (the ties between the sinks' and the tail's rows) and
-# VDD_LEFT (PMOS band) share an x. A and A2 carry one net on either side of a jog. EN and ENB
-# rise from the power-down row of fa_bias to the switches on V1, V2 and OUT. NB_F and PB_F
-# stand right of the bands, away from V1: the copies of NB and PB outside fa_bias take their
-# gates from there.
+# from the bands' left edge. NB (sinks, tail and NMOS band) and VDD_LEFT (PMOS band) share an
+# x. A and A2, PB and PB2 carry one net on either side of a jog; FL2 and FR2 bring the input
+# pair's drains up to the sinks. EN and ENB rise from the power-down row of fa_bias to the
+# switches on V1, V2 and OUT.
 set band_x 1.0
 array set track {
-    VSS_LEFT -0.45 VDD_LEFT -0.45 R 0.15 A2 2.72 FR 4.3 OUT 6.0 ENB 7.3 V2 8.6 OUT2 10.12
-    PB 12.36 FL 14.2 Y 16.55 EN 20.2 NC 21.88 X 23.2 D7 23.9 V1 27.27 D8 31.3 PC 31.91
-    VDD 35.0 CS 36.34 VSS 43.0 A 44.15 SQ 49.67 NB_F 65.2 PB_F 66.6
+    NB -0.45 VDD_LEFT -0.45 R 0.15 A2 2.72 FR 4.3 OUT 6.0 ENB 7.3 V2 8.6 OUT2 10.12
+    PB 12.36 FL 14.2 Y 16.55 EN 20.2 NC 21.88 X 23.2 D7 23.9 V1 27.27 D8 30.4 PC 31.91
+    PB2 33.36 VDD 35.0 VSS 43.0 A 44.15 CS 45.0 FL2 46.4 SQ 49.67 FR2 62.32
 }
 
 proc track_x {net} {
@@ -381,9 +360,8 @@ proc jog {from to y} {
 # that rail and NMOS (gates down) under the sinks' bottom rail, each with its drain strip on
 # the metal 4 column of the net that it pulls. EN runs between the two rows in metal 1.
 # Returns the points where the block's nets can be reached: net {layer x y}, the bias
-# voltages at the top of their metal 4 columns (PB_SWITCH at PB's power-down switch), VSS_HIGH
-# and VSS_LOW_STACK on the VSS columns, EN's port and the foot of the EN and ENB columns, and
-# the y of the sinks' bottom rail.
+# voltages at the top of their metal 4 columns, VSS_HIGH on the VSS column, EN's port and
+# the foot of the EN and ENB columns, and the y of the sinks' bottom rail.
 proc draw_bias {x y} {
     origin $x $y
     set width 60.6
@@ -630,14 +608,12 @@ proc draw_bias {x y} {
         VDD [list m1 5.0 $vdd_tap] \
         VSS [list m1 30.0 $vss_low] \
         VSS_HIGH [list m4 44.0 $vss_high] \
-        VSS_LOW_STACK [list m4 [strip XMN1 1] $vss_low] \
         PB [list m4 $pb_x $drain_y] \
         NB [list m4 $nb_x $nb_jog] \
         NC [list m4 $nc_x $drain_y] \
         PC [list m4 $pc_x $pc_high] \
         EN [list m3 0.4 $en_y] \
         EN_COLUMN [list m4 $en_x $en_y] \
-        PB_SWITCH [list m4 $pb_x $row_pd_p] \
         ENB [list m4 $enb_x $enb_y]]
     origin 0 0
     dict for {net place} $ports {
@@ -674,11 +650,10 @@ proc centroid_row {fingers} {
 # drops it. Inside each row, metal 3 lines carry the source and both drains. Device A's
 # gates leave at the array's top and bottom; device B's gates of both rows meet on one line
 # between the rows. Metal 4 columns gather the source, A's gate and A's drain on the left
-# and B's drain on the right (or on the left too, with drains left); B's gate ends on metal 3
-# at the right.
+# and B's drain on the right; B's gate ends on metal 3 at the right.
 # Returns net {layer x y} for source, a_gate (and a_gate_low, its lower end), a_drain,
 # b_drain and b_gate, with the block's width and height.
-proc draw_pair {name x y w l fingers {drains apart}} {
+proc draw_pair {name x y w l fingers} {
     origin $x $y
     set finger_w [expr {double($w) / $fingers}]
     if {$finger_w < 2.5} {error "$name: fingers of $finger_w um leave no room for three lines"}
@@ -690,7 +665,7 @@ proc draw_pair {name x y w l fingers {drains apart}} {
     set source_x 0.5
     set a_gate_x 1.2
     set a_drain_x 1.9
-    set array_x [expr {$drains eq "left" ? 3.3 : 2.6}]
+    set array_x 2.6
     set lower_tap 0.6
     set lower_pin [+ $lower_tap 0.8]
     set lower_row [+ $lower_pin 0.3 $gate]
@@ -702,13 +677,8 @@ proc draw_pair {name x y w l fingers {drains apart}} {
     mos ${name}_lower sg13_lv_pmos $array_x $lower_row $finger_w $l $last conn_gates 0
     mos ${name}_upper sg13_lv_pmos $array_x $upper_row $finger_w $l $last conn_gates 0
     set array_right [right ${name}_upper]
-    if {$drains eq "left"} {
-        set b_drain_x 2.6
-        set b_gate_x [+ $array_right 0.5]
-    } else {
-        set b_drain_x [+ $array_right 0.5]
-        set b_gate_x [+ $b_drain_x 0.7]
-    }
+    set b_drain_x [+ $array_right 0.5]
+    set b_gate_x [+ $b_drain_x 0.7]
 
     # ROWS
     set upper_pattern [centroid_row $fingers]
@@ -736,11 +706,7 @@ proc draw_pair {name x y w l fingers {drains apart}} {
         }
         wire m3 $source_x $line(S) [strip $row 0] $line(S)
         wire m3 $a_drain_x $line(A) [strip $row 0] $line(A)
-        if {$drains eq "left"} {
-            wire m3 $b_drain_x $line(B) [strip $row 0] $line(B)
-        } else {
-            wire m3 [strip $row $last] $line(B) $b_drain_x $line(B)
-        }
+        wire m3 [strip $row $last] $line(B) $b_drain_x $line(B)
         via $source_x $line(S) 3 4
         via $a_drain_x $line(A) 3 4
         via $b_drain_x $line(B) 3 4
@@ -811,16 +777,12 @@ proc draw_pair {name x y w l fingers {drains apart}} {
 # MSL, MSR (28 fingers each) and the bleeders MBL, MBR (8 each) of cells/fa_gm1.spice, all
 # 0.5/3 NB units on VSS, in four rows of 18 fingers. Each drain strip serves two fingers of
 # one device; the rows interleave the devices so that every device's centroid lies at the
-# array's centre. The rows stand in pairs, gates outwards, around a substrate tie that
-# carries the pair's metal 3 drain lines, the upper row shifted by half a pitch so that no
-# two drain strips share an x. The drain lines then cross no gate, which keeps NB off FL,
-# FR, D7 and D8. The bottom tie is shared with the power-down switches of fa_bias. Every
-# gate bar runs out to the right, to NB's metal 1 spine at gate_x.
-# Returns the y of the lower pair's drain lines by net, of the bottom and top, the list of
-# tap rails and the gate bars' y.
-proc draw_sinks {x y gate_x} {
+# array's centre. Rows face each other in pairs across one set of metal 3 drain lines, the
+# upper row of a pair shifted by half a pitch so that no two drain strips share an x.
+# Returns the y of the lower pair's drain lines by net, of the bottom and top rails, and the
+# list of rails.
+proc draw_sinks {x y} {
     origin $x $y
-    set gate_x [local_x $gate_x]
     set patterns {
         {D7 FL FR FL FR FL FR FL D8}
         {D8 FR FL FR FL FR FL FR D7}
@@ -828,32 +790,34 @@ proc draw_sinks {x y gate_x} {
         {D7 FL FR FL FR FL FR FL D8}
     }
     set pitch 3.38
-    set lower_row 1.05
-    set rows_apart 2.8
-    set pair_pitch 4.24
-    set lines {D7 -0.87 FL -0.29 FR 0.29 D8 0.87}
+    set pair_height 3.44
+    set lines {D7 0.85 FL 1.43 FR 2.01 D8 2.59}
+    set gate_x -0.45
 
-    set rails {0}
-    set gates {}
+    set rails {}
     foreach pair {0 1} {
-        set base [+ $lower_row [* $pair $pair_pitch]]
-        set middle [+ $base [/ $rows_apart 2.0]]
+        set base [* $pair $pair_height]
         set pair_lines {}
-        dict for {net offset} $lines {dict set pair_lines $net [+ $middle $offset]}
-        foreach half {0 1} gate {bottom top} shift [list 0 [/ $pitch 2.0]] {
+        dict for {net line_y} $lines {dict set pair_lines $net [+ $base $line_y]}
+        foreach half {0 1} gate {top bottom} centre {0.85 2.59} shift [list 0 [/ $pitch 2.0]] {
             set index [+ [* 2 $pair] $half]
             set nets VSS
             foreach drain [lindex $patterns $index] {lappend nets $drain VSS}
             set name SINKS_[+ $index 1]
-            set drawn [row $name sg13_lv_nmos $shift [+ $base [* $half $rows_apart]] 0.5 3 \
-                $nets gate $gate lines $pair_lines rail [list VSS $middle]]
+            set rail_y [+ $base [* $half $pair_height]]
+            set drawn [row $name sg13_lv_nmos $shift [+ $base $centre] 0.5 3 $nets \
+                gate $gate lines $pair_lines rail [list VSS $rail_y]]
             dict for {net line} $drawn {dict lappend spans $net {*}[lrange $line 0 1]}
             set gate_y [gate_y $name $gate]
-            wire m1 [gate_x $name 17] $gate_y $gate_x $gate_y 0.21
+            wire m1 $gate_x $gate_y [gate_x $name 0] $gate_y 0.21
             lappend gates $gate_y
         }
+        wire m1 $gate_x [lindex $gates end-1] $gate_x [lindex $gates end]
         if {$pair == 0} {
-            set lines_low $pair_lines
+            dict lappend spans FL $::track(FL2)
+            dict lappend spans FR $::track(FR2)
+            via $::track(FL2) [dict get $pair_lines FL] 3 4
+            via $::track(FR2) [dict get $pair_lines FR] 3 4
         }
         dict for {net places} $spans {
             set line_y [dict get $pair_lines $net]
@@ -862,8 +826,10 @@ proc draw_sinks {x y gate_x} {
             via $::track($net) $line_y 3 4
         }
         unset spans
-        lappend rails $middle
+        via $gate_x [/ [+ [lindex $gates end-1] [lindex $gates end]] 2.0] 1 4
+        lappend rails $base
     }
+    lappend rails [* 2 $pair_height]
     set width [+ [right SINKS_2] 0.3]
 
     # TIES
@@ -871,60 +837,55 @@ proc draw_sinks {x y gate_x} {
         ptap -0.8 [- $rail_y 0.08] [- $width 0.3] [+ $rail_y 0.08]
         wire m1 -0.8 $rail_y [- $width 0.3] $rail_y 0.5
     }
+    wire m4 $gate_x [lindex $gates 0] $gate_x [lindex $gates end]
 
-    set levels [dict merge $lines_low [dict create bottom 0 \
-        top [+ [centre SINKS_4] 0.62]]]
+    set levels [dict merge $lines [dict create bottom 0 top [lindex $rails end]]]
     set levels [dict map {name level} $levels {absolute_y $level}]
     dict set levels rails [lmap rail_y $rails {absolute_y $rail_y}]
-    dict set levels gates [lmap gate_y $gates {absolute_y $gate_y}]
     origin 0 0
     return $levels
 }
 
 # FA_GM2 TAIL
 
-# MTQ of cells/fa_gm2.spice, 27 NB units of 0.5/3 on SQ, in two rows set like a pair of
-# sink rows: 14 fingers below and 13 above, gates outwards, the upper row shifted by half a
-# pitch, around a substrate tie that carries the SQ line. The rows lie between the sinks'
-# top (y here) and the NMOS band's bottom tie, which is drawn here. The gate bars run out to
-# NB's spine at gate_x. Returns the y of the SQ line, of the gate bars and of the top tie.
-proc draw_tail {x y gate_x} {
+# MTQ of cells/fa_gm2.spice, 27 NB units of 0.5/3 on SQ, in two rows that face each other
+# across the SQ line like a pair of sink rows: 14 fingers below and 13 above, the upper row
+# shifted by half a pitch. The rows lie between the sinks' top rail (y here) and a rail of
+# their own. Returns the y of the SQ line and of the top rail.
+proc draw_tail {x y} {
     origin $x $y
-    set gate_x [local_x $gate_x]
     set pitch 3.38
-    set lower_row 0.82
-    set rows_apart 1.6
-    set middle [+ $lower_row [/ $rows_apart 2.0]]
+    set height 3.44
+    set line_y 1.72
+    set gate_x -0.45
 
     # ROWS
     set gates {}
     set ends {}
-    foreach name {XMTQ_1 XMTQ_2} fingers {14 13} gate {bottom top} \
-        centre [list $lower_row [+ $lower_row $rows_apart]] shift [list 0 [/ $pitch 2.0]] {
+    foreach name {XMTQ_1 XMTQ_2} fingers {14 13} gate {top bottom} centre {0.85 2.59} \
+        shift [list 0 [/ $pitch 2.0]] rail [list 0 $height] {
         set nets VSS
         for {set i 1} {$i <= $fingers} {incr i} {lappend nets [expr {$i % 2 ? "SQ" : "VSS"}]}
         set drawn [row $name sg13_lv_nmos $shift $centre 0.5 3 $nets gate $gate \
-            lines [list SQ $middle] rail [list VSS $middle]]     ;# 13.5/3 in 27 fingers
+            lines [list SQ $line_y] rail [list VSS $rail]]     ;# 13.5/3 in 27 fingers
         lappend ends [lindex [dict get $drawn SQ] 1]
         set gate_y [gate_y $name $gate]
-        wire m1 [gate_x $name [- $fingers 1]] $gate_y $gate_x $gate_y 0.21
+        wire m1 $gate_x $gate_y [gate_x $name 0] $gate_y 0.21
         lappend gates $gate_y
     }
+    wire m1 $gate_x [lindex $gates 0] $gate_x [lindex $gates 1]
+    via $gate_x [/ [+ {*}$gates] 2.0] 1 4
 
     # SQ
-    wire m3 [max {*}$ends] $middle $::track(SQ) $middle 0.2
-    via $::track(SQ) $middle 3 4
+    wire m3 [max {*}$ends] $line_y $::track(SQ) $line_y 0.2
+    via $::track(SQ) $line_y 3 4
 
     # TIES
     set width [+ [right XMTQ_1] 0.3]
-    set top [+ [lindex $gates end] 0.575]
-    foreach rail_y [list $middle $top] {
-        ptap -0.8 [- $rail_y 0.08] $width [+ $rail_y 0.08]
-        wire m1 -0.8 $rail_y $width $rail_y 0.5
-    }
+    ptap -0.8 [- $height 0.08] $width [+ $height 0.08]
+    wire m1 -0.8 $height $width $height 0.5
 
-    set levels [dict create SQ [absolute_y $middle] rail [absolute_y $middle] \
-        top [absolute_y $top] gates [lmap gate_y $gates {absolute_y $gate_y}]]
+    set levels [dict create SQ [absolute_y $line_y] top [absolute_y $height]]
     origin 0 0
     return $levels
 }
@@ -936,7 +897,6 @@ proc draw_tail {x y gate_x} {
 # and a rail of its own. M12 is three more fingers of ML's row at its left end, so the two
 # match and V2 stays beside its track. The switches stand under OUT's and V2's tracks, their
 # gates joined on the ENB column; MQ sits beside MQR's end, on SQ and under the A track.
-# MNR's gate drops in metal 2 to NB's line under the band's bottom tie, away from SQ.
 # Returns the y where each track is reached, and of the top rail.
 proc draw_nmos_band {x y} {
     origin $x $y
@@ -972,8 +932,7 @@ proc draw_nmos_band {x y} {
     wire m1 -0.8 $top_rail 63.9 $top_rail 0.5
 
     # NB
-    set nb_x [row_gate XMNR right 2]
-    wire m2 $nb_x [gate_y XMNR top] $nb_x 0
+    row_gate XMNR left 4
 
     # ENB
     set enb_x $::track(ENB)
@@ -1023,7 +982,6 @@ proc draw_nmos_band {x y} {
         V2 $v2_low OUT $out_low OUT2 $out_y ENB $enb_y SQ $sq_y]
     set levels [dict map {name level} $levels {absolute_y $level}]
     dict set levels OUT_X [absolute_x -0.6]
-    dict set levels NB_X [absolute_x $nb_x]
     origin 0 0
     return $levels
 }
@@ -1087,14 +1045,12 @@ proc draw_pmos_band {x y} {
     wire m3 [strip XMCR 1] $v1_y $::track(V1) $v1_y
     wire m3 [strip XMCL 1] $y_y $::track(Y) $y_y
     foreach {net line_y} [list FR $f_y FL $f_y V1 $v1_y Y $y_y] {via $::track($net) $line_y 3 4}
-    # The tie above MCL and MCR leaves room on the left for XRCP, which rises from MCR's V1
-    # line.
     set cascode_tie [+ $nmos_cascode_y 6.78]
-    ptap 3.0 [- $cascode_tie 0.08] 18.3 [+ $cascode_tie 0.08]
-    wire m1 3.0 $cascode_tie 18.45 $cascode_tie 0.5
+    ptap -0.5 [- $cascode_tie 0.08] 18.0 [+ $cascode_tie 0.08]
+    wire m1 -0.5 $cascode_tie 18.0 $cascode_tie 0.5
 
     # TOP MIRROR AND CASCODES
-    set mirror [draw_pair XM78 [+ $x 22.0] [- $y 0.6] 20 0.5 4]    ;# M7/M8, 20/0.5
+    set mirror [draw_pair XM78 [+ $x 22.0] [- $y 0.6] 20 0.35 4]   ;# M7/M8, 20/0.35
     origin $x $y
     set pmos_cascode_y 17.6
     row XM7C sg13_lv_pmos 22.5 $pmos_cascode_y 6 0.5 {D7 Y D7 Y D7} gate bottom \
@@ -1114,13 +1070,13 @@ proc draw_pmos_band {x y} {
         row $name sg13_lv_pmos 33.5 $centre 5 2 $mt_nets gate $gate \
             lines [list CS $centre] rail [list VDD $rail]   ;# 240/2 in 48 fingers
         via $::track(CS) $centre 3 4
-        wire m1 [gate_x $name 11] [gate_y $name $gate] $::track(PB_F) [gate_y $name $gate] 0.21
+        wire m1 [gate_x $name 0] [gate_y $name $gate] $::track(PB2) [gate_y $name $gate] 0.21
     }
     foreach {lower upper} {XMT_1 XMT_2 XMT_3 XMT_4} {
         set gate_low [gate_y $lower top]
         set gate_high [gate_y $upper bottom]
-        wire m1 $::track(PB_F) $gate_low $::track(PB_F) $gate_high
-        via $::track(PB_F) [/ [+ $gate_low $gate_high] 2.0] 1 4
+        wire m1 $::track(PB2) $gate_low $::track(PB2) $gate_high
+        via $::track(PB2) [/ [+ $gate_low $gate_high] 2.0] 1 4
     }
     set mt_gate [/ [+ [gate_y XMT_3 top] [gate_y XMT_4 bottom]] 2.0]
 
@@ -1185,13 +1141,11 @@ proc draw_pmos_band {x y} {
     via $::track(PC) $pc_y 3 4
 
     set levels [dict create rail 0 well_top $well_top cascode_tie $cascode_tie PB $row_gate_y \
-        A $row_gate_y R 3.34 V2 3.34 OUT 1.1 CS [lindex $mt_centres 0] \
+        A $row_gate_y R 3.34 V2 3.34 OUT 1.1 CS [lindex $mt_centres end] \
         D7 [- $pmos_cascode_y 1.5] D8 [- $pmos_cascode_y 1.5] V1 [+ $pmos_cascode_y 1.5] PC $pc_y \
-        MT_GATE $mt_gate NC $cascode_gate_y FL $f_y FR $f_y Y $b_gate_y EN $en_y \
-        V1_MCR $v1_y MT_TOP [lindex $mt_rails end]]
+        MT_GATE $mt_gate NC $cascode_gate_y FL $f_y FR $f_y Y $b_gate_y EN $en_y]
     set levels [dict map {name level} $levels {absolute_y $level}]
     dict set levels X [lindex [dict get $mirror a_gate_low] 2]
-    dict set levels V1_MCR_X [absolute_x [strip XMCR 1]]
     origin 0 0
     return $levels
 }
@@ -1203,7 +1157,7 @@ proc draw_pmos_band {x y} {
 # top bar's right end on a metal 3 line to its track and to Cb. A substrate tie runs above.
 proc draw_rb {x y} {
     origin $x $y
-    resistor XRB 0 0 0.5 28.2 5               ;# w=0.5u l=28.2u b=4
+    resistor XRB 0 0 0.5 23.5 5               ;# w=0.5u l=23.5u b=4
     foreach {i side} {3 right 2 left 1 right 0 left} {
         lassign [bar_end XRB $i $side] x1 y1
         lassign [bar_end XRB [+ $i 1] $side] x2 y2
@@ -1255,67 +1209,47 @@ if {![info exists flaramp_procedures_only]} {
         start_cell flaramp
 
         # BLOCKS
-        # fa_bias at the bottom, the bands above it, Rb over the PMOS band and the input pair
-        # on top, under Cp1.
         set bias [draw_bias 0 0]
-        set sinks [draw_sinks $band_x [dict get $bias top] [track_x NB_F]]
-        set tail [draw_tail $band_x [dict get $sinks top] [track_x NB_F]]
+        # the input pair takes the free corner of fa_bias, under the sinks
+        set pair [draw_pair XMI 45.5 8.2 72 1 8]      ;# MI1/MI2, 72/1, 8 fingers each
+        set sinks [draw_sinks $band_x [dict get $bias top]]
+        set tail [draw_tail $band_x [dict get $sinks top]]
         set nmos [draw_nmos_band $band_x [dict get $tail top]]
         set pmos [draw_pmos_band $band_x [+ [dict get $nmos top] 1.6]]
         set rb [draw_rb [- [track_x Y] 0.15] [+ [dict get $pmos well_top] 0.8]]
-        set cb_top [+ [dict get $rb tie] 0.25]
-        set guard_y [+ $cb_top 0.85]
-        set cp1_y [+ $guard_y 0.85]
-        set pair [draw_pair XMI 8.0 [+ $cp1_y 1.3] 144 1.5 16 left]   ;# MI1/MI2, 144/1.5
 
         # BIAS NETS
-        # NB and PB leave fa_bias eastwards, under and between its power-down rows, and rise
-        # right of the bands, away from V1. NB reaches the gate spine of the
-        # sinks and the tail, and MNR in metal 2 under the NMOS band's bottom tie; PB reaches
-        # MT's gates and runs back between the NMOS and PMOS bands to MPF. NC and PC carry on
-        # up at their own x.
+        # The bias columns of fa_bias carry on up at their own x; NB jogs between the
+        # power-down rows to the sinks' gate track and PB jogs above the NMOS band to MT's gate.
         foreach net {NB NC PB PC} {
             lassign [dict get $bias $net] layer x($net) top($net)
         }
         set nb_jog $top(NB)
-        wire m3 $x(NB) $nb_jog [track_x NB_F] $nb_jog
+        wire m3 [track_x NB] $nb_jog $x(NB) $nb_jog
+        via [track_x NB] $nb_jog 3 4
         via $x(NB) $nb_jog 3 4
-        via [track_x NB_F] $nb_jog 3 4
-        set sink_gates [concat [dict get $sinks gates] [dict get $tail gates]]
-        set nb_top [lindex $sink_gates end]
-        set nb_line [dict get $tail top]
-        column NB_F $nb_jog $nb_top
-        wire m1 [track_x NB_F] [lindex $sink_gates 0] [track_x NB_F] $nb_line 0.21
-        foreach {low high} [list [lindex $sink_gates 0] [lindex $sink_gates 0] \
-            [lindex $sink_gates 1] [lindex $sink_gates 2] \
-            [lindex $sink_gates 3] [lindex $sink_gates 4] $nb_top $nb_top] {
-            via [track_x NB_F] [/ [+ $low $high] 2.0] 1 4
-        }
-        wire m2 [dict get $nmos NB_X] $nb_line [track_x NB_F] $nb_line
-        via [track_x NB_F] $nb_line 1 2
-
-        set pb_out [+ $top(PB) 4.2]
-        wire m4 $x(PB) $top(PB) $x(PB) [lindex [dict get $bias PB_SWITCH] 2]
-        wire m3 $x(PB) $pb_out [track_x PB_F] $pb_out
-        via $x(PB) $pb_out 3 4
-        via [track_x PB_F] $pb_out 3 4
-        column PB_F $pb_out [dict get $pmos MT_GATE]
-        set pb_jog [+ [dict get $nmos top] 0.38]
-        jog PB PB_F $pb_jog
-        column PB $pb_jog [dict get $pmos PB]
+        column NB $nb_jog [dict get $nmos NB]
         column NC $top(NC) [dict get $pmos NC]
         column PC $top(PC) [dict get $pmos PC]
+        column PB $top(PB) [dict get $pmos PB]
+        set pb_jog [+ [dict get $nmos top] 0.38]
+        jog PB PB2 $pb_jog
+        column PB2 $pb_jog [dict get $pmos MT_GATE]
 
         # POWER-DOWN
         column EN [lindex [dict get $bias EN_COLUMN] 2] [dict get $pmos EN]
         column ENB [lindex [dict get $bias ENB] 2] [dict get $nmos ENB]
 
         # SIGNAL TRACKS
+        set pair_top [lindex [dict get $pair source] 2]
+        column CS $pair_top [dict get $pmos CS]
+        column FL2 [lindex [dict get $pair a_drain] 2] [dict get $sinks FL]
+        column FR2 [lindex [dict get $pair b_drain] 2] [dict get $sinks FR]
         column FL [dict get $sinks FL] [dict get $pmos FL]
+        column FR [dict get $sinks FR] [dict get $pmos FR]
         column D7 [dict get $sinks D7] [dict get $pmos D7]
         column D8 [dict get $sinks D8] [dict get $pmos D8]
         column SQ [dict get $tail SQ] [dict get $nmos SQ]
-        column V1 [dict get $nmos V1] [dict get $pmos V1]
         column Y [dict get $pmos Y] [lindex [dict get $rb y] 1]
         column X [dict get $pmos X] [lindex [dict get $rb x] 1]
         column OUT [dict get $nmos OUT] [dict get $pmos OUT]
@@ -1327,46 +1261,6 @@ if {![info exists flaramp_procedures_only]} {
         jog A A2 $a_jog
         column A2 $a_jog [dict get $pmos A]
 
-        # INPUT PAIR
-        # Both drains and the source leave the pair's left side. FR joins its track, which
-        # rises past MCR, and FL drops between MCR and MCL to the cascodes' FL line; CS runs
-        # along the top of the PMOS band to MT's column.
-        lassign [dict get $pair source] layer cs_x cs_top
-        lassign [dict get $pair a_drain] layer fl_x fl_top
-        lassign [dict get $pair b_drain] layer fr_x fr_top
-        set rb_low [+ [dict get $pmos well_top] 0.8]
-        set cs_jog [- $rb_low 0.4]
-        set fl_jog [+ $rb_low 0.7]
-        set fr_jog [+ $rb_low 1.7]
-        set fl_drop 12.0
-        foreach {x_net top_y jog_y} [list $cs_x $cs_top $cs_jog $fl_x $fl_top $fl_jog \
-            $fr_x $fr_top $fr_jog] {
-            wire m4 $x_net $top_y $x_net $jog_y
-            via $x_net $jog_y 3 4
-        }
-        wire m3 $cs_x $cs_jog [track_x CS] $cs_jog
-        via [track_x CS] $cs_jog 3 4
-        wire m4 [track_x CS] [dict get $pmos CS] [track_x CS] $cs_jog
-        wire m3 $fr_x $fr_jog [track_x FR] $fr_jog
-        via [track_x FR] $fr_jog 3 4
-        column FR [dict get $sinks FR] $fr_jog
-        wire m3 $fl_x $fl_jog $fl_drop $fl_jog
-        via $fl_drop $fl_jog 3 4
-        wire m4 $fl_drop [dict get $pmos FL] $fl_drop $fl_jog
-        via $fl_drop [dict get $pmos FL] 3 4
-        wire m3 $fl_drop [dict get $pmos FL] [strip XMCL 0] [dict get $pmos FL]
-
-        # CP1 SERIES RESISTOR
-        # XRCP stands upright left of the cascodes: its V1 end sits on MCR's V1 line, carried
-        # out to it, and its V1C end reaches Cp1's bottom plate above.
-        set v1_y [dict get $pmos V1_MCR]
-        upright_resistor XRCP 1.5 [- $v1_y 0.15] 1 19.2       ;# w=1u l=19.2u
-        lassign [upright_end XRCP bottom] rcp_x rcp_low
-        lassign [upright_end XRCP top] rcp_x rcp_high
-        via $rcp_x $rcp_low 1 3
-        wire m3 $rcp_x $v1_y [dict get $pmos V1_MCR_X] $v1_y
-        via $rcp_x $rcp_high 1 5
-
         # SUPPLIES
         lassign [dict get $bias VDD] layer vdd_x vdd_y
         via [track_x VDD] $vdd_y 1 4
@@ -1374,30 +1268,41 @@ if {![info exists flaramp_procedures_only]} {
         column VDD $vdd_y [dict get $pmos rail]
         lassign [dict get $bias VSS] layer vss_x vss_low
         lassign [dict get $bias VSS_HIGH] layer vss_x vss_high
-        set rails [list $vss_low $vss_high [lindex [dict get $sinks rails] 0] [dict get $rb tie]]
+        set rails [list $vss_low $vss_high {*}[dict get $sinks rails] [dict get $tail top] \
+            [dict get $nmos top] [dict get $rb tie]]
         foreach rail_y $rails {via [track_x VSS] $rail_y 1 4}
         column VSS $vss_high [dict get $rb tie]
-        # The ties between the sink and tail rows, under their drain lines, and the NMOS band's
-        # ties, under NB's line and the PB and A jogs, reach VSS at the left end.
-        set inner_rails [concat [dict get $sinks rails] [dict get $tail rail] \
-            [dict get $tail top] [dict get $nmos top]]
-        foreach rail_y $inner_rails {via [track_x VSS_LEFT] $rail_y 1 4}
-        column VSS_LEFT [lindex [dict get $sinks rails] 0] [dict get $nmos top]
 
-        # the tie above MCL and MCR reaches VSS through Rb's tie
+        # the tie above MCL and MCR reaches VSS through Rb's tie, which runs on to the VSS track
         set tie_y [dict get $rb tie]
-        wire m1 19.2 [dict get $pmos cascode_tie] 19.2 $tie_y 0.3
+        set tie_x [- [track_x VDD_LEFT] 0.1]
+        set tie_end [+ [track_x VSS] 0.3]
+        ptap [right XRB] [- $tie_y 0.08] $tie_end [+ $tie_y 0.08]
+        wire m1 [right XRB] $tie_y $tie_end $tie_y 0.5
+        ptap $tie_x [- $tie_y 0.08] [+ [track_x Y] 0.2] [+ $tie_y 0.08]
+        wire m1 $tie_x $tie_y [+ [track_x Y] 0.2] $tie_y 0.5
+        wire m1 $tie_x [dict get $pmos cascode_tie] $tie_x $tie_y 0.5
 
         # CAPACITORS
         # Cb's four plates lie over the bands and Rb, two by two; X rises to their top plates
         # in the gap between the columns, where TopMetal1 joins all four, and their bottom
-        # plates (OUTC) are joined in metal 5.
-        set cb_high [- $tie_y 23.35]
+        # plates (OUTC) are joined in metal 5. Cp1 lies below them, over fa_bias, its bottom
+        # plate (V1) reached from the foot of the V1 track and its top plates (VDD) joined by
+        # the VDD strap in TopMetal1.
+        set cb_high [- [dict get $rb tie] 23.35]
         set cb_low [- $cb_high 25.6]
+        set cp1_y [- $cb_low 30.2]
+        capacitor XCP1A 7.2 $cp1_y 28.5 27     ;# w=28.5u l=27u
+        capacitor XCP1B 37.8 $cp1_y 28.5 27    ;# w=28.5u l=27u
         capacitor XCB1 14.0 $cb_low 22.4 22.4  ;# w=22.4u l=22.4u
         capacitor XCB2 40.6 $cb_low 22.4 22.4  ;# w=22.4u l=22.4u
         capacitor XCB3 14.0 $cb_high 22.4 22.4 ;# w=22.4u l=22.4u
         capacitor XCB4 40.6 $cb_high 22.4 22.4 ;# w=22.4u l=22.4u
+        rect m5 [right XCP1A] [bottom XCP1A] [left XCP1B] [top XCP1A]
+        set v1_foot [- [top XCP1A] 0.3]
+        via [track_x V1] $v1_foot 4 5
+        column V1 $v1_foot [dict get $pmos V1]
+
         lassign [dict get $rb x] rb_x x_y
         set x_cap [/ [+ [right XCB1] [left XCB2]] 2.0]
         wire m3 [track_x X] $x_y $rb_x $x_y
@@ -1409,78 +1314,53 @@ if {![info exists flaramp_procedures_only]} {
         }
         wire m5 [+ [left XCB1] 1.0] [top XCB1] [+ [left XCB3] 1.0] [bottom XCB3] 1.0
 
-        # Cp1's two plates lie over the input pair, their bottom plates (V1C) joined in metal
-        # 5 and their top plates (VDD) by the VDD strap. A metal 4 plane on VDD under them
-        # screens V1C from the pair; it reaches VDD from the strap between the plates and from
-        # MT's top rail.
-        capacitor XCP1A 0.3 $cp1_y 28.5 27.9   ;# w=28.5u l=27.9u
-        capacitor XCP1B 32.6 $cp1_y 28.5 27.9  ;# w=28.5u l=27.9u
-        rect m5 [right XCP1A] [bottom XCP1A] [left XCP1B] [+ [bottom XCP1A] 1.5]
-        set cp1_gap [/ [+ [right XCP1A] [left XCP1B]] 2.0]
-        set cp1_mid [centre XCP1A]
-        via $cp1_gap $cp1_mid 4 6
-        rect m6 [- [right XCP1A] 1.0] [- $cp1_mid 0.82] [+ [left XCP1B] 1.0] [+ $cp1_mid 0.82]
-        set plane_low [bottom XCP1A]
-        set plane_high [top XCP1A]
-        lassign [dict get $pair b_gate] layer inp_x inp_y
-        set inn_x [lindex [dict get $pair a_gate] 1]
-        rect m4 [+ $fr_x 0.75] $plane_low [- $inp_x 0.75] $plane_high
-        rect m4 [+ $inp_x 0.75] $plane_low [right XCP1B] $plane_high
-        rect m4 [- $inp_x 0.8] $plane_low [+ $inp_x 0.8] [- $inp_y 0.75]
-        set mt_vdd [- [right XCP1B] 0.8]
-        via $mt_vdd [dict get $pmos MT_TOP] 1 4
-        wire m4 $mt_vdd [dict get $pmos MT_TOP] $mt_vdd [+ $plane_low 0.5]
-
-        # A metal 5 guard on VDD between Cb's and Cp1's bottom plates keeps OUTC off V1C.
-        wire m5 [left XCB3] $guard_y [right XCB4] $guard_y 0.5
-        via $mt_vdd $guard_y 4 5
-
-        # CV2's four plates stand in a row over fa_bias, their bottom plates on VSS, their top
-        # plates joined by one TopMetal1 sheet. V2 rises from the foot of its metal 4 track to
-        # them in TopMetal1, over a metal 5 strip on VSS.
-        set cv2_x 0.3
-        foreach name {XCV2A XCV2B XCV2C XCV2D} {
-            capacitor $name $cv2_x 0.3 17.9 37.2  ;# w=17.9u l=37.2u
-            set cv2_x [right $name]
-        }
-        rect m6 [+ [left XCV2A] 0.8] [+ [bottom XCV2A] 0.8] [- [right XCV2D] 0.8] \
-            [- [top XCV2A] 0.8]
+        # CV2's two plates stand left of Cb, over the bands' left tracks, their bottom plates
+        # (VSS) between the tracks and their top plates (V2). V2 rises from the foot of its
+        # metal 4 track to the top plates in TopMetal1, which joins the two; the bottom plates
+        # run down the left edge in metal 5 to the VSS strap. 0.6 um of metal 5 lies between
+        # them and Cb's plates, all over 10 um wide.
         set v2_foot [min [dict get $nmos V2] [dict get $pmos V2]]
         via [track_x V2] $v2_foot 4 6
-        rect m6 [- [track_x V2] 0.82] [- [top XCV2A] 2.0] [+ [track_x V2] 0.82] $v2_foot
-        rect m5 [- [track_x V2] 1.4] [top XCV2A] [+ [track_x V2] 1.4] [- $v2_foot 1.05]
-        lassign [dict get $bias VSS_LOW_STACK] layer stack_x stack_y
-        via $stack_x $stack_y 4 5
+        set cv2_y [+ $v2_foot 0.7]
+        capacitor XCV2A 0.3 $cv2_y 11.9 18.6   ;# w=11.9u l=18.6u
+        capacitor XCV2B 0.3 [top XCV2A] 11.9 18.6 ;# w=11.9u l=18.6u
+        rect m6 [- [track_x V2] 0.82] [- $v2_foot 0.82] [+ [track_x V2] 0.82] \
+            [+ [bottom XCV2A] 2.0]
+        rect m6 [+ [left XCV2A] 0.8] [- [top XCV2A] 2.0] [- [right XCV2A] 0.8] \
+            [+ [top XCV2A] 2.0]
+        rect m5 0.3 0.6 1.3 [+ [bottom XCV2A] 1.0]
+        via 0.85 1.2 5 6
 
         # PORTS
-        # INN and INP rise from the pair to the top edge; OUT leaves the NMOS band and OUTC
-        # Cb's lower left plate at the left edge, one over the other. VDD runs along the top
-        # over Cp1's top plates and VSS along the bottom, right of CV2.
+        # INN leaves the input pair's gate column below the pair, on metal 3 to the right edge
+        # beside INP. VDD and VSS are TopMetal1 straps across the core: VDD joins Cp1's top
+        # plates at fa_bias's VDD rail, and VSS runs along the bottom edge over the lower VSS
+        # rail. OUTC leaves Cb's lower right plate on a metal 5 tab to the right edge.
+        lassign [dict get $pair a_gate_low] layer inn_x inn_y
+        set inn_edge [lindex [dict get $pair b_gate] 1]
+        set inn_port_y [- $inn_y 2.0]
+        wire m4 $inn_x $inn_y $inn_x $inn_port_y
+        via $inn_x $inn_port_y 3 4
+        wire m3 $inn_x $inn_port_y $inn_edge $inn_port_y
+
         set edge_left 0.0
-        set edge_right [+ [track_x PB_F] 3.0]
-        set edge_top [+ [top XCP1A] 0.04]
-        set strap 1.64
-        wire m4 $inn_x [lindex [dict get $pair a_gate] 2] $inn_x [- $edge_top 0.2]
-        via $inn_x [- $edge_top 0.2] 3 4 {0.3 0.5}
-        wire m4 $inp_x $inp_y $inp_x [- $edge_top 0.2]
-        via $inp_x $inp_y 3 4
-        via $inp_x [- $edge_top 0.2] 3 4 {0.3 0.5}
+        set edge_right [right XCP1B]
+        set strap_half 0.82
+        via $vdd_x $vdd_y 1 6
         set vss_strap 1.2
-        set vss_stack [+ [right XCV2D] 1.8]
-        set edge_right [max $edge_right [+ $vss_stack 3.0]]
-        # the bottom tie carries on under CV2's last plate to the VSS stack
-        ptap 1.0 [- $vss_low 0.08] [+ $vss_stack 0.5] [+ $vss_low 0.08]
-        wire m1 1.0 $vss_low [+ $vss_stack 0.5] $vss_low 0.6
-        via $vss_stack $vss_low 1 5
-        rect m5 [- $vss_stack 0.41] [- $vss_low 0.15] [+ $vss_stack 0.41] $vss_strap
-        via $vss_stack $vss_strap 5 6
-        set out_y [dict get $nmos OUT2]
+        foreach stack_x [list [strip XMN1 1] 44.0] {
+            via $stack_x $vss_low 4 5
+            rect m5 [- $stack_x 0.41] [- $vss_low 0.15] [+ $stack_x 0.41] $vss_strap
+            via $stack_x $vss_strap 5 6
+        }
+        set outc_y [+ [bottom XCB2] 1.0]
         set ports [dict create \
-            VDD [list m6 $edge_left [- $edge_top $strap] $edge_right $edge_top] \
-            VSS [list m6 $vss_stack [- $vss_strap 0.82] $edge_right [+ $vss_strap 0.82]] \
-            INP [list m3 $inp_x [- $edge_top 0.2]] INN [list m3 $inn_x [- $edge_top 0.2]] \
-            OUT [list m3 [dict get $nmos OUT_X] $out_y] \
-            OUTC [list m5 $edge_left [- $out_y 0.5] [left XCB1] [+ $out_y 0.5]] \
+            VDD [list m6 $edge_left [- $vdd_y $strap_half] $edge_right [+ $vdd_y $strap_half]] \
+            VSS [list m6 $edge_left [- $vss_strap $strap_half] $edge_right \
+                [+ $vss_strap $strap_half]] \
+            INP [dict get $pair b_gate] INN [list m3 $inn_edge $inn_port_y] \
+            OUT [list m3 [dict get $nmos OUT_X] [dict get $nmos OUT2]] \
+            OUTC [list m5 [right XCB2] [- $outc_y 0.5] $edge_right [+ $outc_y 0.5]] \
             EN [dict get $bias EN]]
         label_ports $ports {VDD VSS INP INN OUT OUTC EN}
         write_cell flaramp

@@ -150,20 +150,15 @@ def passives(path=GM1_CELL):
     """fa_gm1's rppd and cap_cmim instances as {role: [(name, params text)]}.
 
     Roles by the nets: rb the rppd from Y to X, cb the cap_cmim from X to OUT, cp1 those on
-    V1 or on V1C, and rcp the rppd from V1C to V1 in series with Cp1. Anything else, or a role
-    not found, is refused."""
-    roles = {"rb": [], "cb": [], "cp1": [], "rcp": []}
+    V1. Anything else, or a role not found, is refused."""
+    roles = {"rb": [], "cb": [], "cp1": []}
     for name, model, nets, params in cell_passives(path, "fa_gm1"):
         if model == "rppd" and {"X", "Y"} <= nets:
             roles["rb"].append((name, params))
         elif model == "cap_cmim" and nets == {"X", "OUT"}:
             roles["cb"].append((name, params))
-        elif model == "cap_cmim" and nets & {"V1", "V1C"}:
+        elif model == "cap_cmim" and "V1" in nets:
             roles["cp1"].append((name, params))
-        elif model == "rppd" and {"V1", "V1C"} <= nets:
-            # Cp1's series resistor sets a zero far above the crossing at 1.5 nF; the
-            # first-order equations leave it out and take Cp1 as a plain capacitance at V1.
-            roles["rcp"].append((name, params))
         else:
             raise MeasureError(f"{path}: {name} ({model} on {' '.join(sorted(nets))}) has no "
                                f"place in the equations")

@@ -136,10 +136,9 @@ class RecordTest(unittest.TestCase):
         self.assertEqual([name for name, _ in roles["rb"]], ["xrb"])
         self.assertEqual(len(roles["cb"]), 4)
         self.assertEqual(len(roles["cp1"]), 2)
-        self.assertEqual([name for name, _ in roles["rcp"]], ["xrcp"])
         netlist = polezero.replica_netlist(roles)
-        for role in ("rb", "cb", "cp1"):
-            for _, params in roles[role]:
+        for role in roles.values():
+            for _, params in role:
                 self.assertIn(params, netlist)
 
     def test_passive_without_a_place_is_refused(self):
@@ -155,10 +154,10 @@ class RecordTest(unittest.TestCase):
 
     def test_v2_plates_of_the_cell(self):
         plates = polezero.v2_plates()
-        self.assertEqual([name for name, _ in plates], ["xcv2a", "xcv2b", "xcv2c", "xcv2d"])
+        self.assertEqual([name for name, _ in plates], ["xcv2a", "xcv2b"])
         roles = dict(self.roles, cv2=plates)
         netlist = polezero.replica_netlist(roles)
-        self.assertIn("XPZXCV2A pz_xcv2a 0 cap_cmim w=17.9u l=37.2u", netlist)
+        self.assertIn("XPZXCV2A pz_xcv2a 0 cap_cmim w=11.9u l=18.6u", netlist)
         self.assertIn("pz_xcv2b", polezero.cap_nodes(roles))
 
     def test_other_passive_on_v2_is_refused(self):
