@@ -2,9 +2,10 @@ Design review table
 ===================
 
 The design review of the plan found R1-R10, the review of the first cut found R11-R23, and the
-review of the plan beyond the specification found R24-R28 (the project's design review document,
-sections "Design review of the flaramp plan", "Review of the first cut" and "Review of the plan
-beyond the specification"). R24-R27 are the ramp DAC's (architecture section 7), which is not
+review of the plan beyond the specification found R24-R28, and the review of the row-noise and
+light-end plan found R29-R33 (the project's design review document, sections "Design review of
+the flaramp plan", "Review of the first cut", "Review of the plan beyond the specification" and
+"Review of section 8"). R24-R27 are the ramp DAC's (architecture section 7), which is not
 built yet. Each finding is listed with the case that failed, its severity, the fix in
 this design, and the row or run that shows it. Rows starting with ``own_`` are the project's
 own rows in signoff/flaramp.toml; the others are the locked rows. States are those of the
@@ -192,3 +193,33 @@ the specification does not lock, *low* is a matter of method or style.
      - the longest runs shortened (power-ups, the offset's transients, the light-load steps); the DAC's code sweeps will be make targets
      - the CI run's user time, in each closing note
      - met in the runs of 8514f03: 123.8 CPU minutes (user time) for signoff/flaramp.toml and 5.4 for signoff/flaramp_passives.toml; the whole CI run's user time is given in each closing note
+   * - R29
+     - Rb's white noise is a floor of the technique: sqrt(4kT*Rb)*Gmb/Gm1 at the input, at least 4kT*(1 + Cm/Cb)/Gm1 in power
+     - medium
+     - Rb counted as a floor; Gmb lowered as far as the zero and Gmb/Cb allow (M7/M8 at l = 0.5 um, Rb about 73 kohm); Gm1 raised inside the same current by a wider pair in deeper weak inversion
+     - the noise bench's rb_uv beside rb_formula_uv (schematic, datasheet); ``own_noise_60``, ``own_noise_1k_1m``
+     - Rb's share and its formula printed by the noise bench on the schematic (39.0 against 41.2 uV at tt); the output noise 88.7 uV against 60, missed (listed, with three recorded attempts)
+   * - R30
+     - a longer M7/M8 runs out of saturation room, and a larger M8 lowers the multiplier's pair onto the local loop's crossing
+     - medium
+     - M7/M8 at l = 0.5 um with the same width was drawn (commit d172f09) and kept DC gain at ff_hot with 1.08 V at 81.2 dB, but not adopted: the model's large-signal recovery no longer followed the transistors (doc/failures.md, item 50); 0.7 um broke the local loop at 0.15 nF (item 43)
+     - ``own_r12_dc_gain_1v08`` and ``dc_gain`` at ff_hot; ``own_r3_local_pm``; the noise shares
+     - this core keeps M7/M8 at 0.35 um: ``own_r12_dc_gain_1v08`` met (80.26 dB)
+   * - R31
+     - a bias filter slow enough for the noise budget breaks the 20 us wake-up
+     - medium
+     - the filter's resistors bypassed by a one-shot after EN rises and while the core starts; designed and run on the schematic, not adopted in this core (gate leakage of its MOS capacitors left OUT drifting past own_lc_still's 10 uV, and its area did not fit; doc/failures.md, item 49)
+     - ``own_pd_wake``, ``own_pd_pulse``, ``startup`` (the schematic runs of item 49); the noise rows
+     - not built in the drawn core; listed in signoff/pending (bias_filter)
+   * - R32
+     - the light end's mend (CV2, the reroute) costs the heavy end at the passives corner
+     - high
+     - CV2, Cp1, its series resistor and the reroute chosen in one sweep on copies of the extracted netlist that held the passives corner's rows and the ff_hot crossing with the local loop, then once more on the redrawn core (doc/failures.md, items 45 to 48); the ff_hot crossing with worst-case passives is a corner of its own in CI (signoff/flaramp_ffwp.toml)
+     - ``own_r3_local_pm`` at 0.15 to 0.5 V, ``own_lc_still``, ``own_lc_still_1v32``, ``own_mc_local_pm``; ``pas_*``; ``wp_*``
+     - this core: ``own_r3_local_pm`` (39.7 deg worst), ``own_mc_local_pm`` (34.4 deg) and the ``wp_*`` rows missed, listed; the redrawn core of commit d172f09 met them all but missed the locked model row (items 48 and 50)
+   * - R33
+     - the section's parts don't fit the area left
+     - low
+     - a floorplan tally before the layout pass (README, "Drawn core"), the budget at 12,000 um2
+     - the core area that signoff reports (flaramp.area_um2)
+     - this core 5946 um2; the redrawn core of commit d172f09 9849 um2 without the bias filter; the filter's layout was planned at about 12,950 um2 and not drawn

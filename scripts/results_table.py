@@ -94,9 +94,16 @@ def table(values_csv, config, report=None):
                 if not vals and corner != corners[0]:
                     cells.append(f"mismatch samples run at {corners[0]} only")
                     continue
-                cells.append(f"{vals[0]:.4g} {unit} {row.get('statistic', '')}, "
-                             f"{'met' if meets(row, vals[0]) else 'missed'}" if vals else
-                             "no value")
+                if not vals:
+                    cells.append("no value")
+                elif "statistic" in row:
+                    cells.append(f"{vals[0]:.4g} {unit} {row['statistic']}, "
+                                 f"{'met' if meets(row, vals[0]) else 'missed'}")
+                else:
+                    # every sample is judged, so the worst one stands for them
+                    w = worst(row, vals)
+                    cells.append(f"{w:.4g} {unit} worst of {len(vals)} samples, "
+                                 f"{'met' if meets(row, w) else 'missed'}")
                 continue
             vals = found.get((name, corner), [])
             need = expected_runs(row)

@@ -50,6 +50,7 @@ fi
 
 signoff_check signoff/flaramp.toml
 signoff_check signoff/flaramp_passives.toml
+signoff_check signoff/flaramp_ffwp.toml
 
 echo "== signoff/pending (what is not met or not built yet)"
 if [ -f signoff/pending ]; then

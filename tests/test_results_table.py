@@ -32,6 +32,13 @@ name = "own_x"
 figure = "b.x"
 max = 1
 unit = "%"
+[[spec]]
+name = "own_mc"
+figure = "loop.pm_deg"
+min = 40
+unit = "deg"
+samples = 3
+corners = ["ss"]
 """
 
 
@@ -70,6 +77,18 @@ class ResultsTableTest(unittest.TestCase):
             own = [l for l in out.splitlines() if l.startswith("| own_x")][0]
             self.assertIn("2 %, missed", own)
             self.assertIn("0.5 %, met", own)
+
+    def test_worst_sample_both_orders(self):
+        base = ["gain,tt vout=0.15,81,dB,s", "gain,tt vout=0.5,90,dB,s",
+                "gain,ss vout=0.15,81,dB,s", "gain,ss vout=0.5,85,dB,s",
+                "idd,tt vout=0.3,50,uA,s", "own_x,tt ,0.5,%,s", "own_x,ss ,0.5,%,s"]
+        samples = ["own_mc,ss sample 1,42.6,deg,s", "own_mc,ss sample 2,34.4,deg,s",
+                   "own_mc,ss sample 3,41,deg,s"]
+        for order in (samples, samples[::-1]):
+            code, out, err = self.run_table(base + order)
+            self.assertEqual(code, 0, err)
+            mc = [l for l in out.splitlines() if l.startswith("| own_mc")][0]
+            self.assertIn("34.4 deg worst of 3 samples, missed", mc)
 
     def test_missing_runs_are_said(self):
         code, out, err = self.run_table(["gain,tt vout=0.15,81,dB,s"])

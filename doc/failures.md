@@ -297,3 +297,87 @@ local lightstep` on commit bbb47bb), with the change made in the extracted netli
     layout: the doubled CV2 needs about 440 um2 of MIM more, and the drawn core has no free
     area over its devices for it; it is listed in signoff/pending for the next layout pass,
     which can widen the core by one plate column.
+
+## Row noise and the light end
+
+"Extracted scratch" below means the extracted netlist of the drawn core of commit 6090d84 with
+the schematic's changes made in a copy (device sizes, Rb's bars, Cp1's plates and its series
+resistor, CV2's plates), and the reroute modelled by leaving out V1's couplings to PB, PC, NB,
+NC and fa_bias's inner nets, and NB's to SQ, FL, FR, D7, D8, OUTC and V1. The noise figures come
+from the noise bench on the schematic at tt, 1 kHz to 1 MHz, an estimate from .noise.
+
+43. **M7 and M8 at l = 0.7 um with Rb 1.41 times longer** (the mirror's flicker and Gmb down at
+    the same Cm) **broke the local loop at 0.15 nF**: 28.4 deg at ss_cold with 1.32 V, 33.2 deg at
+    tt (extracted scratch, 0.5 V), since the larger gate on Y lowers the multiplier's pole pair
+    onto the crossing (design review R30). Fix: l = 0.5 um with Rb 1.2 times longer (56 to 61 deg
+    in the same runs).
+44. **The input pair at l = 3 um (72 um wide, three times the area) raised the noise** from 85.8
+    to 100.9 uV and cut DC gain at ff_hot with 1.08 V to 78.9 dB: at 0.25 uA a square the pair
+    leaves weak inversion, so Gm1 falls (UGF at 1 nF 0.46 MHz). Fix: 144/1.5 um with 16 fingers a
+    device, deeper in weak inversion (82.7 uV, 81.2 dB).
+45. **Cp1 in series with 10 kohm lifted the local loop's phase margin at 0.15 nF to 93 to 99
+    deg but cut its gain margin to 6.4 dB at ff_hot**, and the power-up at ff_hot with worst-case
+    passives rang (extracted scratch): above the series zero V1's impedance stays resistive, so
+    the loop gain stops falling before the multiplier's pole pair. 2 and 4 kohm raised both
+    margins (57 to 60 deg and 13.6 to 17 dB at 2 kohm, 67 to 70 deg and 15 to 19 dB at 4 kohm);
+    about 5 kohm is kept, and the phase margin at 1.5 nF moved by less than 0.2 deg.
+46. **The 10-bit ramp into 1.5 nF at ss_cold rose to 0.366 mV** (against 0.35) once M7 and M8 were
+    longer (extracted scratch): Gmb fell, and with it the local loop's crossing at heavy load.
+    Cp1 at 0.9 times (2.1 pF), which the series resistor's margin at the light end now allows,
+    gave 0.237 mV; a shorter Rb instead (1.1 times) gave 0.385 mV.
+47. **With CV2 at 0.66, 1.32 and 1.98 pF OUT limit-cycled at 0.1 nF after the falling 300 mV
+    step** (extracted scratch with the changes above: 8 to 16 mV peak to peak at ff_hot, at ff_hot
+    with worst-case passives and at ss_cold with 1.32 V; schematic at tt and ff_hot too), while
+    the local loop at 0.15 nF kept 55 to 63 deg. The falling step's peak sink raises GmT about 3
+    times, and with Cp1's series resistor the loop's gain above its zero falls more slowly.
+    CV2 at 2.64 pF mended every step in that model, which lowers V2's pole, so that ML's share
+    of GmT falls earlier (the local loop at 0.15 nF 65 to 68 deg, the phase margin at 1.5 nF at
+    the passives corner 55.3 deg).
+48. **The redrawn core limit-cycled at 0.1 nF after the falling step all the same** (13.0 mV
+    peak to peak at ff_hot with worst-case passives, 6.4 mV at ss_cold with 1.32 V; `signoff sim`
+    lightstep on the extracted core with CV2 at 2.64 pF and Cp1 at 2.1 pF). The reroute took
+    about 70 fF off V1 (96 to 27 fF of wiring), more than the model of item 47 did, so the local
+    loop ran faster at light load; its own power-up at 0.1 nF rang at ff_hot with worst-case
+    passives. On copies of the extracted netlist: CV2 doubled again still rang at ff_hot with
+    worst-case passives (8.5 mV); Cp1's series resistor at 3 or 7 kohm did not help; Cp1 1.3
+    times (2.7 pF) ended it but took the ramp into 1.5 nF to 0.47 to 0.48 mV and the phase margin
+    at 1.5 nF at the passives corner to 49.7 deg. Fix: Cp1 at 2.4 pF with CV2 at 4 pF (four
+    plates of 17.9 by 37.2 um): no limit cycle, the local loop at 0.1 nF 84 deg with 8.7 dB of
+    gain margin at ff_hot with worst-case passives, the ramp into 1.5 nF within 0.29 mV at
+    ss_cold, the passives corner and the ff_hot crossing, and 50.2 deg at 1.5 nF at the passives
+    corner; the overshoot there stays at about 21.5%. That redrawn core is commit d172f09; it
+    was not adopted (item 50) and commit 6c07a03 returns to the core of commit 6090d84.
+49. **The bias filter on NB and PB met the noise budget on the schematic but was not adopted.**
+    The filter (450 kohm of rppd into about 11 pF on NB and 7.5 pF on PB, MOS capacitors with MIM
+    over them, corners of 28 to 40 kHz; a bypass across each resistor held by a one-shot charged
+    by I0/20 from EN's rise or from the core's start, and a boost that charges NB's capacitor
+    eight times faster while the bypass is on) took fa_bias's share from 61 to 6.5 uV and the
+    output noise from 1 kHz to 1 MHz at tt from 82.7 to 58.1 uV (schematic). Two faults stopped
+    it: the MOS capacitors' gate leakage through 450 kohm offsets the filtered lines by 0.4 mV
+    at tt and 2 mV at ff_hot and settles with a 5.5 us time constant once the bypass opens, so
+    OUT still drifted by 6 to 15 uV in the light-step bench's window (own_lc_still, 10 uV) and
+    the local bench's power-up at ss_cold moved 1.6 mV in its last 4 us (the one-shot ends at
+    17.6 us there); a one-shot half as long, with or without the resistors halved, left NB
+    unsettled when the bypass opened and OUT moved 13 to 42 uV. And the filter needs about 4,400
+    um2 of devices besides its MIM, which the drawn core could not hold within 12,000 um2 (about
+    12,950 um2 in the layout that was planned). The next attempt needs capacitors without gate
+    leakage on the filtered side (MIM alone, or MOS capacitance on the unfiltered side of a
+    smaller resistor) and a bypass whose end the benches' power-ups see settled.
+50. **The redrawn core missed the locked model row: 21.1% at tt** (full sign-off run of the tree
+    of commit d172f09, against 0.33% before). Every other locked row was met, the local loop at
+    0.15 nF kept 77 to 78 deg at the three corners over the output range (13 to 17.7 dB of gain
+    margin), OUT stayed still after every 300 mV step at 0.1 and 0.15 nF, the first four of the
+    10 samples at ff_hot kept 77.1 to 78.7 deg (the others were not read before the run folder
+    was reused), the passives corner met all but the overshoot (21.5%), and the ff_hot crossing
+    with worst-case passives met its three rows (signoff/flaramp_ffwp.toml). The transistors settle the 300 mV step into 1.5 nF in 2.24 us
+    with a 2.9 mV overshoot, just inside the 3 mV band, while the model, whose loop gain is
+    fitted to 0.03 dB and 0.26 deg, overshoots by 6.6 mV after its slew and settles in 2.71 us.
+    Runs of the model bench on copies of that extracted netlist tie it to M7 and M8 at
+    l = 0.5 um: back at 0.35 um (Rb as before) the error is 2.2%, while CV2 at 0.4 or 0.66
+    times, Cp1's series resistor left out or the input pair at 72/1 um leave it at 18 to 20%.
+    Neither a wider tanh knee (it only trades against the fitted slew rate) nor a softer limiter
+    (x/(1 + |x|^p)^(1/p), p = 1 to 2: the slew record fits to 1.1 mV rms instead of 2.8 mV, but
+    the model settles in 2.73 to 2.83 us) mends it: the model's recovery from slewing follows its
+    small-signal step, whose overshoot at 1.5 nF is 13.6%, while the transistors with the longer
+    mirror recover with less. Not mended in this issue: the model needs a large-signal recovery
+    of its own before the mirror's length can change.
