@@ -1,11 +1,14 @@
 """The main job's table: each figure that `signoff sim` printed beside its row's limit."""
 
 import argparse
-import math
 import re
 import sys
 import tomllib
 from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from datasheet_table import same_value  # noqa: E402
+from results_table import meets  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 RUN_LINE = re.compile(r"^(\w+) (\w+) ((?:\w+=\S+ ?)*): (.*)$")
@@ -36,22 +39,6 @@ EXPECTED = (
 
 class TableError(Exception):
     pass
-
-
-def spice_number(text):
-    text = str(text).strip().lower()
-    for suffix, scale in (("meg", 1e6), ("f", 1e-15), ("p", 1e-12), ("n", 1e-9), ("u", 1e-6),
-                          ("m", 1e-3), ("k", 1e3), ("g", 1e9)):
-        if text.endswith(suffix):
-            return float(text[:-len(suffix)]) * scale
-    return float(text)
-
-
-def same_value(a, b):
-    try:
-        return math.isclose(spice_number(a), spice_number(b), rel_tol=1e-9, abs_tol=1e-18)
-    except ValueError:
-        return str(a) == str(b)
 
 
 def read_toml(path):
@@ -129,10 +116,6 @@ def check_row(row, bench, conditions):
 def limit_text(row):
     bounds = " and ".join(f"{key} {row[key]:g}" for key in ("min", "max") if key in row)
     return f"{bounds} {row.get('unit', '')}".rstrip()
-
-
-def meets(row, value):
-    return ("min" not in row or value >= row["min"]) and ("max" not in row or value <= row["max"])
 
 
 def table(runs, rows):
