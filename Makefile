@@ -28,8 +28,8 @@ tools:
 	@echo "tools: ngspice, signoff, python3 with numpy, patch, iverilog, magic, klayout and the kit are present"
 
 # The main job: the drawn core, extracted, at typical: the loop at 0.15, 1 and 1.5 nF, the local
-# loop at 0.15 nF, the 10-bit ramp into 1 nF and EN's wake-up into 1.5 nF, six runs side by side,
-# then a table of their figures against the rows' limits.
+# loop at 0.15 nF, the 10-bit ramp into 1 nF and EN's wake-up to a 0.3 V input into 1.5 nF, six
+# runs side by side, then a table of their figures against the rows' limits.
 # The map bench is the loop deck with no rows, so each load is one run. The local bench has rows at
 # other lines and currents, so rline and iload are pinned to fold them into one run.
 MAIN := build/main

@@ -186,7 +186,7 @@ the specification does not lock, *low* is a matter of method or style.
      - medium
      - the ramp DAC's: the filter's resistor bypassed for a fixed time after EN rises and after a gain change, READY raised only then; not built yet. The buffer's own wake-up is shown: EN rising to OUT within 1% of 0.3 V into 1.5 nF
      - the first ramp after a wake-up and after a gain change (not written yet); the buffer's ``own_pd_wake``
-     - not built (listed); the buffer's wake-up is met, 6.45 us worst
+     - not built (listed); the buffer's wake-up to a 0.3 V input is met, 6.45 us worst
    * - R28
      - CI over the specification's 30-minute aim on a two-core machine
      - medium
@@ -223,3 +223,9 @@ the specification does not lock, *low* is a matter of method or style.
      - a floorplan tally before the layout pass (README, "Drawn core"), the budget at 12,000 um2
      - the core area that signoff reports (flaramp.area_um2)
      - this core 5946 um2; the redrawn core of commit d172f09 9849 um2 without the bias filter; the filter's layout was planned at about 12,950 um2 and not drawn
+   * - R34
+     - wake-up quoted for any input; the deck wakes to 0.3 V
+     - low
+     - documents name the 0.3 V input; higher inputs take longer
+     - ``own_pd_wake``
+     - met at 0.3 V; no row at 0.5 V

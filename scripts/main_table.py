@@ -30,8 +30,8 @@ EXPECTED = (
     ("map", "1n", "loop, 1 nF", "a0_db", "DC gain", "{:.1f}", ("dc_gain",)),
     ("map", "1.5n", "loop, 1.5 nF", "pm_deg", "phase margin", "{:.1f}", ("pm", "own_heavy_pm")),
     ("ramp", "1n", "10-bit ramp, 1 nF", "inl_mv", "INL", "{:.3f}", ("ramp_tt", "own_ramp_1n")),
-    ("powerdown", "1.5n", "power-down (EN), 1.5 nF", "t_ready_us", "wake-up after EN rises",
-     "{:.2f}", ("own_pd_wake",)),
+    ("powerdown", "1.5n", "power-down (EN), 1.5 nF", "t_ready_us",
+     "wake-up to a 0.3 V input after EN rises", "{:.2f}", ("own_pd_wake",)),
     ("powerdown", "1.5n", "power-down (EN), 1.5 nF", "idd_off_na", "supply current with EN low",
      "{:.1f}", ("own_pd_idd",)),
 )

@@ -35,8 +35,8 @@ class MainTableTest(unittest.TestCase):
         self.assertIn("| 10-bit ramp, 1 nF | INL | 0.025 mV | max 0.35 mV | ramp_tt | met |", rows)
         self.assertIn("| 10-bit ramp, 1 nF | INL | 0.025 mV | max 0.28 mV | own_ramp_1n | met |",
                       rows)
-        self.assertIn("| power-down (EN), 1.5 nF | wake-up after EN rises | 4.32 us | max 20 us "
-                      "| own_pd_wake | met |", rows)
+        self.assertIn("| power-down (EN), 1.5 nF | wake-up to a 0.3 V input after EN rises "
+                      "| 4.32 us | max 20 us | own_pd_wake | met |", rows)
         self.assertIn("| power-down (EN), 1.5 nF | supply current with EN low | 51.9 nA "
                       "| max 100 nA | own_pd_idd | met |", rows)
         self.assertEqual(rows[-1], "11 of 12 limits met at tt.")

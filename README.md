@@ -181,9 +181,11 @@ and 1.5 nF within 0.315 mV (0.35 mV), settles a 300 mV step into 1.5 nF in 3.0 u
 6.5 us falling, and keeps at least 57.5 degrees of phase margin at 1.5 nF with at most 15.1%
 overshoot, and 81 dB of DC gain, at 66 uA. OUT is still after 300 mV steps at 0.1 and 0.15 nF at
 every corner and at ss_cold with 1.32 V. With EN low the IP draws 51 nA at tt and wakes in at
-most 6.5 us into 1.5 nF. The offset sigma is 2.27 mV over 30 mismatch samples at tt (2.23 and
-2.31 mV at ss_cold and ff_hot), and the 10 samples at ss_cold keep at least 54.1 degrees at 1.5
-nF. The model's 1% settling time is within 0.33% of the transistors' at tt.
+most 6.5 us into 1.5 nF with a 0.3 V input. A higher input takes longer, because OUT starts from
+VSS, and with a 0.5 V input the wake-up exceeds 6.5 us at ss_cold. The offset sigma is 2.27 mV
+over 30 mismatch samples at tt (2.23 and 2.31 mV at ss_cold and ff_hot), and the 10 samples at
+ss_cold keep at least 54.1 degrees at 1.5 nF. The model's 1% settling time is within 0.33% of the
+transistors' at tt.
 Missed and listed in signoff/pending: the local loop's phase margin at 0.15 nF over the output
 range (39.7 degrees worst, ff_hot at 0.5 V, against 45) and over 10 mismatch samples at ff_hot
 (34.4 degrees against 40), the output noise from 1 kHz to 1 MHz at tt (88.7 uV against 60), the
@@ -278,9 +280,9 @@ Set-up, two commands:
     make tools
 
 The main job (the drawn core, extracted, at typical, from power-up: the loop at 0.15, 1 and
-1.5 nF, the local loop at 0.15 nF, the 10-bit ramp into 1 nF and EN's wake-up into 1.5 nF, six
-runs side by side in about a minute on six cores, ending with a table of each figure beside its
-limit):
+1.5 nF, the local loop at 0.15 nF, the 10-bit ramp into 1 nF and EN's wake-up to a 0.3 V input
+into 1.5 nF, six runs side by side in about a minute on six cores, ending with a table of each
+figure beside its limit):
 
     make main
 

@@ -14,12 +14,13 @@ crossings/flaramp_crossings.toml:
 Each block's benches are bias (fa_bias: the start-up's leftover current), gm2dc (fa_gm2 and
 fa_out: the second stage's sign), and, for the amplifier as a whole, loop, local, step, settle,
 ramp, startup, lightstep (OUT still after 300 mV steps at 0.1 and 0.15 nF) and powerdown (EN's
-wake-up and OUT's discharge). Every run is on the extracted netlist of the drawn core (gm2dc on
-the blocks' schematics), with the limits of the rows they stand for; heavy_pm, heavy_step,
-ramp_1n and ramp_load are architecture section 6's margins. The runs were made by `make
-crossings` (crossings/run.sh) in a clean clone of commit bbb47bb, whose cells and layout are
-those of the final design (later commits shorten some benches' runs, not what they measure);
-the table below is generated from their outputs by `python3 crossings/table.py`.
+wake-up to a 0.3 V input, a case's vin being OUT's level before EN fell, and OUT's discharge).
+Every run is on the extracted netlist of the drawn core (gm2dc on the blocks' schematics), with
+the limits of the rows they stand for; heavy_pm, heavy_step, ramp_1n and ramp_load are
+architecture section 6's margins. The runs were made by `make crossings` (crossings/run.sh) in a
+clean clone of commit bbb47bb, whose cells and layout are those of the final design (later
+commits shorten some benches' runs, not what they measure); the table below is generated from
+their outputs by `python3 crossings/table.py`.
 
 ## Results
 

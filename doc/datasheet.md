@@ -512,11 +512,14 @@ sign-off run named in "Runs":
 |---|---|---|---|---|---|
 | own_pd_idd | VDD current with EN low, 1.5 nF | 51.4 nA | | | at most 100 nA at tt |
 | own_pd_idd_hot | the same at ff_hot, printed | | | 728 nA | (100 nA, printed) |
-| own_pd_wake | EN rising to OUT within 1% of a 0.3 or 0.5 V input, 1.5 nF | 4.59 us | 6.45 us | 3.42 us | at most 20 us |
+| own_pd_wake | EN rising to OUT within 1% of a 0.3 V input, 1.5 nF, with OUT at 0.3 or 0.5 V before EN fell | 4.59 us | 6.45 us | 3.42 us | at most 20 us |
 | own_pd_discharge | OUT 20 us after EN falls from 0.5 V, 1.5 nF | 0.0005 mV | 0.00005 mV | 0.008 mV | at most 10 mV |
-| own_pd_pulse | wake-up after a 200 ns EN-low pulse | 3.39 us | 4.50 us | 2.65 us | at most 20 us |
-| own_pd_ramp | wake-up after EN fell during a ramp | 4.59 us | 6.45 us | 3.42 us | at most 20 us |
+| own_pd_pulse | wake-up to a 0.3 V input after a 200 ns EN-low pulse | 3.39 us | 4.50 us | 2.65 us | at most 20 us |
+| own_pd_ramp | wake-up to a 0.3 V input after EN fell during a ramp | 4.59 us | 6.45 us | 3.42 us | at most 20 us |
 | own_pd_ramp_off | OUT 20 us after EN fell during a ramp | 0.0005 mV | 0.00002 mV | 0.008 mV | at most 10 mV |
+
+The wake-up grows with the input level, because OUT starts from VSS. With a 0.5 V input it
+exceeds 6.5 us at ss_cold.
 
 At ff_hot (1.32 V, 85 C) the switched-off devices leak 0.73 uA; the power-down table bounds the
 current at tt only. The planted fault tests/faults/powerdown_chain_unswitched.patch (the
