@@ -31,20 +31,20 @@ tools:
 # loop at 0.15 nF, the 10-bit ramp into 1 nF and EN's wake-up to a 0.3 V input into 1.5 nF, six
 # runs side by side, then a table of their figures against the rows' limits.
 # The map bench is the loop deck with no rows, so each load is one run. The local bench has rows at
-# other lines and currents, so rline and iload are pinned to fold them into one run; --samples 0
-# leaves out the mismatch rows, whose samples would run one after another.
+# other lines and currents, so rline and iload are pinned to fold them into one run, and a row of
+# mismatch samples, which --samples 0 leaves out (its ten samples would run one after another).
 MAIN := build/main
 
 main: layout
 	rm -rf $(MAIN) && mkdir -p $(MAIN)
-	$(SIGNOFF) sim $(CONFIG) map --corner tt --at vout=0.3 --at cload=150p,1n,1.5n -j 3 --samples 0 \
+	$(SIGNOFF) sim $(CONFIG) map --corner tt --at vout=0.3 --at cload=150p,1n,1.5n -j 3 \
 	  --out $(MAIN)/loop > $(MAIN)/loop.txt 2>&1 & \
 	$(SIGNOFF) sim $(CONFIG) local --corner tt --at cload=150p --at vout=0.3 --at rline=0 \
 	  --at iload=0 -j 1 --samples 0 --out $(MAIN)/local > $(MAIN)/local.txt 2>&1 & \
-	$(SIGNOFF) sim $(CONFIG) ramp --corner tt --at cload=1n -j 1 --samples 0 \
+	$(SIGNOFF) sim $(CONFIG) ramp --corner tt --at cload=1n -j 1 \
 	  --out $(MAIN)/ramp > $(MAIN)/ramp.txt 2>&1 & \
 	$(SIGNOFF) sim $(CONFIG) powerdown --corner tt --at cload=1.5n --at vin=0.3 --at tlow=40u \
-	  --at ramp=0 -j 1 --samples 0 --out $(MAIN)/wake > $(MAIN)/wake.txt 2>&1 & \
+	  --at ramp=0 -j 1 --out $(MAIN)/wake > $(MAIN)/wake.txt 2>&1 & \
 	wait
 	python3 scripts/main_table.py $(MAIN)/loop.txt $(MAIN)/local.txt $(MAIN)/ramp.txt \
 	  $(MAIN)/wake.txt

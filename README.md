@@ -282,8 +282,8 @@ Set-up, two commands:
 The main job (the drawn core, extracted, at typical, from power-up: the loop at 0.15, 1 and
 1.5 nF, the local loop at 0.15 nF, the 10-bit ramp into 1 nF and EN's wake-up to a 0.3 V input
 into 1.5 nF, six runs side by side on six cores, ending with a table of each figure beside its
-limit; 2 min 16 s with the layout's build on this machine on 2026-12-26, the ramp the longest run
-at 2 min 9 s):
+limit; 1 min 36 s with the layout's build on this machine on 2026-12-26, the ramp the longest run
+at 1 min 30 s):
 
     make main
 
